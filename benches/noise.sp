@@ -1,0 +1,36 @@
+Umatrim output noise of the hold cell and buffer, an estimate from .noise
+* ngspice has no periodic noise analysis, so the hold state is taken as a DC point.
+* The 1e15 ohm path across Ci only sets that point, and its pole lies far below 10 Hz.
+
+* SUPPLY
+Vsupply vdd 0 {vdd}
+
+* BLOCKS
+Xbias vdd 0 nbias pbias ncas bias
+Xcore vdd 0 out fg vrep nbias pbias ncas up up_b down down_b coarse coarse_b reset reset_b
++ umatrim_core
+Xbuffer vdd 0 out vout vout nbias pbias ncas buffer
+Xcomparator vdd 0 vout vtarget comp nbias pbias ncas comparator
+Rdc fg out 1e15
+Cload vout 0 5p
+Vtarget vtarget 0 1.05
+
+* HOLD STATE CONTROLS
+Vlow low_source 0 0
+Rlow low_source low 1k
+Xup low 0 0 vdd vdd up sky130_fd_sc_hd__buf_1
+Xdown low 0 0 vdd vdd down sky130_fd_sc_hd__buf_1
+Xcoarse low 0 0 vdd vdd coarse sky130_fd_sc_hd__buf_1
+Xreset low 0 0 vdd vdd reset sky130_fd_sc_hd__buf_1
+Xup_b up 0 0 vdd vdd up_b sky130_fd_sc_hd__inv_1
+Xdown_b down 0 0 vdd vdd down_b sky130_fd_sc_hd__inv_1
+Xcoarse_b coarse 0 0 vdd vdd coarse_b sky130_fd_sc_hd__inv_1
+Xreset_b reset 0 0 vdd vdd reset_b sky130_fd_sc_hd__inv_1
+
+.control
+noise v(vout) Vtarget dec 20 10 100k 1
+setplot noise2
+let output_uv = onoise_total * 1e6
+echo "output_uv = $&output_uv"
+.endc
+.end

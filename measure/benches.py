@@ -1,0 +1,171 @@
+"""Figures of the system benches, printed as name = number for signoff."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from measure.waveform import RecordError, crossings, load, mean_over
+from measure.writes import LOGIC_COLUMNS, READ_DELAY, describe, find_writes
+
+SEQUENCER_CURRENT = Path("build/flow/sequencer_current.txt")
+HOLD_TIME = 100e-6        # droop interval after the read-back
+SUPPLY_WINDOW = 3e-6      # averaging window either side of a supply step
+SUPPLY_SETTLE = 7e-6      # wait after a supply step before averaging
+
+
+def _report(lines, figures):
+    for line in lines:
+        print(line)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def _sequencer_current(path=SEQUENCER_CURRENT):
+    """The sequencer's supply current from the flow's power report, in uA."""
+    if not path.is_file():
+        return None
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() == "sequencer_current_ua":
+            return float(value)
+    raise RecordError(f"{path}: no sequencer_current_ua line")
+
+
+def write_figures(record, sequencer_current=None):
+    """Pattern writes: failures, worst error, longest write, supply current."""
+    writes = find_writes(record)
+    lines = [describe(write) for write in writes]
+    figures = {"failed_writes": sum(not write.ok for write in writes)}
+
+    errors = [abs(write.error) for write in writes if write.error is not None]
+    if errors:
+        figures["error_max_mv"] = max(errors) * 1e3
+    if all(write.done is not None for write in writes):
+        figures["full_scale_us"] = max(write.duration for write in writes) * 1e6
+    else:
+        lines.append("full_scale_us not measured: a write never reached done")
+
+    time = record["time"]
+    busy = (record["busy"] > 0.5 * record["vdd"]).astype(float)
+    busy_time = np.trapezoid(busy, time)
+    if busy_time <= 0:
+        raise RecordError("busy is never asserted")
+    analog = np.trapezoid(record["idd"] * busy, time) / busy_time * 1e6
+    figures["analog_current_ua"] = analog
+    if sequencer_current is None:
+        lines.append(f"supply_current_ua not measured: no sequencer current in {SEQUENCER_CURRENT}")
+    else:
+        figures["supply_current_ua"] = analog + sequencer_current
+    return lines, figures
+
+
+def mismatch_figures(record):
+    """One write: its signed error."""
+    writes = find_writes(record)
+    lines = [describe(write) for write in writes]
+    figures = {"failed_writes": sum(not write.ok for write in writes)}
+    if len(writes) != 1:
+        raise RecordError(f"expected one write, found {len(writes)}")
+    if writes[0].ok:
+        figures["error_mv"] = writes[0].error * 1e3
+    return lines, figures
+
+
+def droop_figures(record):
+    """Writes held for HOLD_TIME: the larger droop magnitude."""
+    time, vout = record["time"], record["vout"]
+    writes = find_writes(record)
+    lines = [describe(write) for write in writes]
+    figures = {"failed_writes": sum(not write.ok for write in writes)}
+
+    droops = []
+    for write in writes:
+        stop = write.done + READ_DELAY + HOLD_TIME if write.done is not None else math.inf
+        if write.ok and stop < write.end:
+            droop = np.interp(stop, time, vout) - write.read
+            droops.append(abs(droop))
+            lines.append(f"droop after {write.target:.3f} V: {droop * 1e3:+.4f} mV")
+        else:
+            lines.append(f"droop after {write.target:.3f} V not measured")
+    if writes and len(droops) == len(writes):
+        figures["droop_mv"] = max(droops) * 1e3
+    return lines, figures
+
+
+def supply_figures(record):
+    """Writes followed by a supply step and its return: worst tracking in dB."""
+    time, vdd = record["time"], record["vdd"]
+    headroom = vdd - record["vout"]
+    writes = find_writes(record)
+    lines = [describe(write) for write in writes]
+    figures = {"failed_writes": sum(not write.ok for write in writes)}
+
+    ratios = []
+    for write in writes:
+        if not write.ok:
+            lines.append(f"tracking after {write.target:.3f} V not measured: the write failed")
+            continue
+        after = (time > write.done) & (time < write.end)
+        low, high = vdd[after].min(), vdd[after].max()
+        middle = 0.5 * (low + high)
+        steps = np.sort(np.concatenate([
+            crossings(time[after], vdd[after], middle, rising=True),
+            crossings(time[after], vdd[after], middle, rising=False),
+        ]))
+        if high - low < 1e-3 or len(steps) != 2:
+            lines.append(f"tracking after {write.target:.3f} V not measured: no supply step and return")
+            continue
+
+        def change(signal, step):
+            before = mean_over(time, signal, step - SUPPLY_WINDOW - 1e-6, step - 1e-6)
+            settled = step + SUPPLY_SETTLE
+            return mean_over(time, signal, settled, settled + SUPPLY_WINDOW) - before
+
+        # Equal windows around both steps, so a steady drift cancels in the difference.
+        supply_change = change(vdd, steps[0]) - change(vdd, steps[1])
+        headroom_change = change(headroom, steps[0]) - change(headroom, steps[1])
+        ratio = headroom_change / supply_change
+        ratios.append(abs(ratio))
+        lines.append(f"tracking after {write.target:.3f} V: {ratio:+.3e}")
+    if writes and len(ratios) == len(writes):
+        figures["tracking_db"] = 20 * math.log10(max(max(ratios), 1e-9))
+    return lines, figures
+
+
+def startup_figures(record, ramp_end, band):
+    """Bias start-up: last entry into a fixed current band, less the ramp's end."""
+    time, current = record["time"], record["ibias"]
+    low, high = band
+    inside = (current >= low) & (current <= high)
+    if not inside[-1]:
+        raise RecordError(f"the bias current ends at {current[-1] * 1e6:.3f} uA, outside its band")
+    outside = np.nonzero(~inside)[0]
+    entry = time[0] if len(outside) == 0 else time[outside[-1] + 1]
+    settle = max(0.0, entry - ramp_end) * 1e6
+    lines = [f"bias current {current[-1] * 1e6:.4f} uA, last entered its band at {entry * 1e6:.3f} us"]
+    return lines, {"settle_us": settle, "ibias_ua": current[-1] * 1e6}
+
+
+COLUMNS = {
+    "write": [*LOGIC_COLUMNS, "idd"],
+    "mismatch": LOGIC_COLUMNS,
+    "droop": LOGIC_COLUMNS,
+    "supply": LOGIC_COLUMNS,
+    "startup": ["ibias"],
+}
+
+
+def run(bench, folder, ramp_us=None, band=(0.3e-6, 0.9e-6)):
+    """Measure one bench's record in its run folder and print the figures."""
+    record = load(Path(folder) / f"{bench}.txt", COLUMNS[bench])
+    if bench == "write":
+        lines, figures = write_figures(record, _sequencer_current())
+    elif bench == "startup":
+        if ramp_us is None:
+            raise RecordError("the ramp time is not given")
+        lines, figures = startup_figures(record, ramp_us * 1e-6, band)
+    else:
+        lines, figures = {"mismatch": mismatch_figures, "droop": droop_figures,
+                          "supply": supply_figures}[bench](record)
+    _report(lines, figures)
