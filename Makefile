@@ -34,15 +34,17 @@ signoff: rtl
 # DEMO
 demo: rtl
 	$(SIGNOFF) sim signoff/umatrim.toml write --corner tt --samples 0 | tee build/demo.txt
-	@grep -h '^write ' build/signoff/umatrim.sim.write/spec/write/tt/*.log
+	@grep -h '^write ' build/signoff/umatrim.sim.write/spec/write/tt/post.log
 
 # DESIGN-REVIEW RUNS
 sweeps: rtl
 	mkdir -p doc/results
-	for corner in ss sf ff; do $(SIGNOFF) sim signoff/umatrim.toml rates --corner $$corner --samples 0; done 2>&1 | tee doc/results/rates.txt
-	for corner in ss sf ff tt; do $(SIGNOFF) sim signoff/umatrim.toml reset --corner $$corner --samples 0; done 2>&1 | tee doc/results/reset.txt
-	for corner in ss sf tt; do $(SIGNOFF) sim signoff/umatrim.toml cmp_sweep --corner $$corner --samples 0; done 2>&1 | tee doc/results/cmp_sweep.txt
-	for corner in ss sf tt; do $(SIGNOFF) sim signoff/umatrim.toml buf_sweep --corner $$corner --samples 0; done 2>&1 | tee doc/results/buf_sweep.txt
+	$(SIGNOFF) sim signoff/umatrim.toml rates --corner ss,sf,ff --samples 0 2>&1 | tee doc/results/rates.txt
+	$(SIGNOFF) sim signoff/umatrim.toml reset --corner tt,ss,ff,sf,fs --samples 0 2>&1 | tee doc/results/reset.txt
+	$(SIGNOFF) sim signoff/umatrim.toml comparator --corner tt,ss,ff,sf,fs --samples 0 2>&1 | tee doc/results/comparator.txt
+	$(SIGNOFF) sim signoff/umatrim.toml cmp_sweep --corner ss,sf,tt --samples 0 2>&1 | tee doc/results/cmp_sweep.txt
+	$(SIGNOFF) sim signoff/umatrim.toml buf_sweep --corner ss,sf,tt --samples 0 2>&1 | tee doc/results/buf_sweep.txt
+	$(SIGNOFF) sim signoff/umatrim.toml buf_low --corner tt,ss,ff,sf,fs --at vdd=1.62 --samples 0 2>&1 | tee doc/results/buf_low.txt
 
 # One timed run of each row bench at tt, for the CI time table.
 times: rtl

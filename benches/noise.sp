@@ -13,7 +13,7 @@ Xbuffer vdd 0 out vout vout nbias pbias ncas buffer
 Xcomparator vdd 0 vout vtarget comp nbias pbias ncas comparator
 Rdc fg out 1e15
 Cload vout 0 5p
-Vtarget vtarget 0 1.05
+Vtarget vtarget 0 dc 1.05 ac 1
 
 * HOLD STATE CONTROLS
 Vlow low_source 0 0

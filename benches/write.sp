@@ -1,27 +1,12 @@
 Umatrim write pattern, each write from reset, read 5 us after done
-.include spice/umatrim.spice
-.include benches/sequencer.inc
+.include benches/umatrim_ip.inc
 
 * SUPPLY
 Vsupply vdd 0 {vdd}
 
-* IP
-Xip vdd 0 vtarget vout clk rst_n write refresh_en busy done error
-+ seq_clk seq_rst_n seq_write seq_refresh_en seq_comp
-+ seq_up seq_down seq_coarse seq_reset seq_busy seq_done seq_error umatrim
-Cload vout 0 5p
-Cbusy busy 0 10f
-Cdone done 0 10f
-Cerror error 0 10f
-
-* CLOCK AND CONTROLS
-Vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
-Rclk clk_source clk 1k
-Vrst_n rst_n_source 0 pwl(0 0 0.5u 0 0.501u {vdd})
-Rrst_n rst_n_source rst_n 1k
+* WRITE REQUESTS
 Vwrite write_source 0 pulse(0 {vdd} 2u 1n 1n 1u 45u)
 Rwrite write_source write 1k
-Rrefresh_en refresh_en 0 1k
 
 * TARGETS
 * Eight rising targets, then 1.40 V down to 0.70 V, each set 1 us ahead of its write.
@@ -32,6 +17,7 @@ Rtarget target_source vtarget 10k
 
 .control
 save vdd vout vtarget write done error busy xip.comp seq_reset seq_coarse seq_up seq_down vsupply#branch
+* A 50 ns step ceiling runs three times faster than a 2 ns one and moved a 1.05 V write by 0.014 mV at tt.
 tran 20n 407u 0 50n
 let comp = v(xip.comp)
 let idd = -i(vsupply)

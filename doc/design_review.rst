@@ -110,8 +110,11 @@ Second review
      - 0.70 V written at 1.98 V, then VDD falls to 1.62 V. The output must follow to
        0.34 V, below the NMOS input pair's range.
      - high
-     - Still open.
-     - Pending (``umatrim:low_trim_tracking``).
+     - The buffer has a pfet_01v8 input pair for low inputs beside the nfet_01v8_lvt
+       pair. The hold cell's output at 0.34 V and a system bench of the supply fall
+       are still open.
+     - ``buf_low`` at every corner with VDD = 1.62 V in ``make sweeps``. The system
+       bench is pending (``low_trim_tracking``).
    * - S3
      - Refresh after a supply change with a ground-referenced vtarget ends in a
        timeout with a corrupted output.
@@ -119,7 +122,7 @@ Second review
      - Not built yet. The refresh must continue through DECIDE and COARSE without
        RESET when a fine phase times out, and the ports must state whether vtarget
        follows VDD.
-     - Pending (``umatrim:refresh``).
+     - Pending (``refresh``).
    * - S4
      - The supply-current row leaves out the sequencer, so 17.5 to 20 uA of simulated
        current passes while the circuit draws more than 20 uA.

@@ -61,14 +61,16 @@ def write_figures(record, sequencer_current=None):
 
 
 def mismatch_figures(record):
-    """One write: its signed error."""
+    """One write: its signed error, for the spread over mismatch samples."""
     writes = find_writes(record)
     lines = [describe(write) for write in writes]
     figures = {"failed_writes": sum(not write.ok for write in writes)}
     if len(writes) != 1:
         raise RecordError(f"expected one write, found {len(writes)}")
-    if writes[0].ok:
-        figures["error_mv"] = writes[0].error * 1e3
+    # A sample past the read-back tolerance still counts in the spread.
+    write = writes[0]
+    if write.done is not None and not write.errored and write.error is not None:
+        figures["error_mv"] = write.error * 1e3
     return lines, figures
 
 

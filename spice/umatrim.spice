@@ -1,4 +1,3 @@
-* Umatrim analog top: blocks, write-control gates and pin buffers
 .subckt umatrim vdd vss vtarget vout clk rst_n write refresh_en busy done error
 + seq_clk seq_rst_n seq_write seq_refresh_en seq_comp
 + seq_up seq_down seq_coarse seq_reset seq_busy seq_done seq_error

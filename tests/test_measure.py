@@ -103,6 +103,19 @@ def test_mismatch_signed_error():
     assert figures["error_mv"] == pytest.approx(-1.8, abs=1e-6)
 
 
+def test_mismatch_keeps_a_sample_past_the_tolerance():
+    _, figures = benches.mismatch_figures(pattern([(1.05, 12.0, 1.0656, False)], slot=45e-6))
+    assert figures["failed_writes"] == 1
+    assert figures["error_mv"] == pytest.approx(15.6, abs=1e-6)
+
+
+def test_mismatch_without_done_gives_no_error():
+    for write in [(1.05, None, 0.0, False), (1.05, 12.0, 1.05, True)]:
+        _, figures = benches.mismatch_figures(pattern([write], slot=45e-6))
+        assert figures["failed_writes"] == 1
+        assert "error_mv" not in figures
+
+
 def test_droop_is_a_magnitude_either_sign():
     for drift in (+10.0, -10.0):        # V/s, so 1 mV in 100 us
         record = pattern([(0.70, 10.0, 0.70, False)], slot=150e-6, drift=drift)

@@ -1,0 +1,70 @@
+Umatrim buffer loop gain into 5 pF and the comparator input
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+xbias vdd 0 nbias pbias ncas bias
+
+* OUTPUT AT 0.7 V
+vsenselow vdd vddlow 0
+vinlow inlow 0 0.7
+rinlow inlow inplow 33k $ hold output, about 1/gm of its input at 1 uA
+xlow vddlow 0 inplow innlow outlow nbias pbias ncas buffer
+* The loop is broken by series voltage injection (Middlebrook). The source sits between
+* out and inn and keeps the DC point exactly, and inn is only a gate, so T = -v(out)/v(inn).
+vinjlow innlow outlow dc 0 ac 1
+cloadlow outlow 0 5p
+vtargetlow targetlow 0 0.72
+rtargetlow targetlow vtlow 10k
+xcomplow vdd 0 outlow vtlow complow nbias pbias ncas comparator $ held 20 mV off its trip
+
+* OUTPUT AT 1.4 V
+vsensehigh vdd vddhigh 0
+vinhigh inhigh 0 1.4
+rinhigh inhigh inphigh 33k
+xhigh vddhigh 0 inphigh innhigh outhigh nbias pbias ncas buffer
+vinjhigh innhigh outhigh dc 0 ac 1
+cloadhigh outhigh 0 5p
+vtargethigh targethigh 0 1.42
+rtargethigh targethigh vthigh 10k
+xcomphigh vdd 0 outhigh vthigh comphigh nbias pbias ncas comparator $ held 20 mV off its trip
+
+.control
+save v(outlow) v(innlow) v(outhigh) v(innhigh) i(vsenselow) i(vsensehigh)
+
+* OPERATING POINT
+op
+let ilow = i(vsenselow)*1e6
+let ihigh = i(vsensehigh)*1e6
+let supply = max(ilow, ihigh)
+let outlowv = v(outlow)
+let outhighv = v(outhigh)
+echo "supply_ua = $&supply"
+echo "supply_low_ua = $&ilow"
+echo "supply_high_ua = $&ihigh"
+echo "out_low_v = $&outlowv"
+echo "out_high_v = $&outhighv"
+
+* LOOP GAIN
+ac dec 40 0.1 1g
+let tlow = -v(outlow)/v(innlow)
+let thigh = -v(outhigh)/v(innhigh)
+let maglow = db(tlow)
+let maghigh = db(thigh)
+let phlow = 180/pi*cph(tlow)
+let phhigh = 180/pi*cph(thigh)
+meas ac ugflow when maglow=0 fall=1
+meas ac ugfhigh when maghigh=0 fall=1
+meas ac phaselow find phlow at=ugflow
+meas ac phasehigh find phhigh at=ugfhigh
+let pmlow = 180 + phaselow
+let pmhigh = 180 + phasehigh
+let pm = min(pmlow, pmhigh)
+let ugf = min(ugflow, ugfhigh)/1e6
+let gain = min(maglow[0], maghigh[0])
+echo "phase_margin_deg = $&pm"
+echo "phase_margin_low_deg = $&pmlow"
+echo "phase_margin_high_deg = $&pmhigh"
+echo "ugf_mhz = $&ugf"
+echo "dc_gain_db = $&gain"
+.endc
+.end

@@ -1,0 +1,35 @@
+bias start-up on a supply ramp
+
+* SUPPLY RAMP
+vramp ramp 0 pwl(0 0 {ramp_us*1u} {vdd})
+rsource ramp vdd 10
+
+xbias vdd 0 nbias pbias ncas bias
+
+* MIRROR LOAD
+vmirror vdd drain 0
+xmirror drain nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ESTIMATED WIRE LOADS
+cnbias nbias 0 5f
+cpbias pbias vdd 5f
+cncas ncas 0 5f
+
+.csparam ramp_length = {ramp_us}
+
+* Trapezoidal integration leaves a drifting error of up to 10% in the current
+* through the 0 V meter, so gear is used.
+.option method=gear
+
+.control
+save i(vmirror)
+let ramp_end = ramp_length*1e-6
+let stop = ramp_end + 20e-6
+let step = stop/20000
+tran $&step $&stop 0 $&step
+let ibias = i(vmirror)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt ibias
+.endc
+.end

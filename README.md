@@ -1,0 +1,111 @@
+# Umatrim
+
+Umatrim is an analog trim-voltage store for a SKY130 microcontroller. It holds one
+supply-referenced trim voltage for the clock oscillator and the bias blocks as charge on a
+2 pF MIM capacitor Ci, the Miller capacitor of a subthreshold common-source amplifier whose
+pfet_01v8 input sits on VDD. A write is closed-loop, as in the feedback write of floating-gate
+analog memories ("A High-Resolution Nonvolatile Analog Memory Cell", Diorio et al., section
+III). A continuous-time comparator watches the buffered output and stops a subthreshold
+charging current the moment the output crosses the target, so charge injection, amplifier
+and buffer offset all fall inside the loop. Writing runs coarse to the trip point, steps
+back, then finishes with a fine current from below, the coarse and fine program-verify
+scheme of "Reliability Characterization of Logic-Compatible NAND Flash Memory based Synapses
+with 3-bit per Cell Weights and 1 uA Current Steps" (Kim, Song, Kim, section II.B).
+
+```
+ vtarget ─────────────────────────────┐
+                               ┌──────▼───────┐  comp = vout > vtarget
+              ┌───────────────▶│ comparator   ├──────────────┐
+              │ vout           └──────────────┘              ▼
+        ┌─────┴──────┐  out    ┌────────────────────────┐  ┌────────────────┐◀ clk rst_n
+  vout ◀┤ buffer     │◀────────┤ umatrim_core           │◀─┤ write control  │◀ write refresh_en
+        │ 5 pF load  │         │ hold_cell, write_source│  │ kit gates + SV │▶ busy done error
+        └────────────┘         └────────────────────────┘  └────────────────┘
+                        bias (constant-gm, start-up) feeds every block
+```
+
+## Results
+
+Every figure below is from schematic simulation in ngspice with the kit's models, made by
+`signoff run signoff/umatrim.toml` (the full run of the corners tt, ss, ff, sf and fs,
+30 mismatch samples at tt). Nothing is extracted yet, because the core is not drawn.
+"Worst" is the worst corner, and the corner is named.
+
+| Row | Limit | Figure | Worst corner | Source |
+|---|---|---|---|---|
+| Pattern writes that fail (9 writes, 0.70 to 1.40 V and back to 0.70 V) | 0 | 0 | every corner | schematic |
+| Systematic write error over 0.7 to 1.4 V | at most 2 mV | 1.28 mV | sf | schematic |
+| Write-error sigma, 30 fixed-seed samples | at most 3 mV | 4.5 mV, **not met** | tt | schematic |
+| Full-scale write from reset | at most 40 us | 32.5 us | ss | schematic |
+| Droop over 100 us at 70 C | at most 2 mV | 0.56 mV | ff | schematic |
+| Change in VDD minus the output per change in VDD | at most -40 dB | -41.1 dB | sf | schematic |
+| Supply current while writing | at most 20 uA | 16.2 uA of simulated devices; the sequencer's share is **not measured yet** | tt | schematic |
+| Buffer phase margin into 5 pF | at least 55 deg | 75.0 deg | ff | schematic |
+| Hold-cell loop phase margin | at least 45 deg | 77.2 deg | ss | schematic |
+| Bias settling after the supply ramp | at most 10 us | 0.55 us | sf, 1 us ramp | schematic |
+| Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 14.5 uV, an estimate from .noise | tt | schematic |
+| Model agreement, droop over 1 ms (stretch), sequencer bench, reset test, flow | | **not built yet** | | |
+
+The write error is positive at every corner (0.95 to 1.28 mV). The comparator trips about
+0.6 mV late on the fine ramp, and the hold's recovery and the buffer's lag add about 0.4 mV
+after the trip. The write bench prints vout at each trip and 5 us after done, and each
+phase's duration, in its run log.
+
+![Write pattern at tt](doc/write_tt.png)
+
+The plot is drawn by `doc/plot_write.py` (matplotlib 3.10.8) from the tt record of the
+same run.
+
+Rows that are not met, and parts not built yet, are listed with their reasons in
+`signoff/pending`, which CI prints.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the build machines and is
+the project's sign-off. It runs the benches at every corner, holds each figure to the
+specification's locked limits in `signoff/umatrim.limits.toml`, and prints a verdict as
+its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands in `signoff/pending`.
+
+## Use
+
+| Command | Does |
+|---|---|
+| `make demo` | writes the pattern at tt and prints each target, its read-back and its phase times |
+| `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make sweeps` | the design-review runs (write-source rates, reset, comparator and buffer common-mode sweeps), printed to `doc/results` |
+| `make times` | one timed run of each row bench at tt, printed to `doc/results/times.txt` |
+
+The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11 with numpy
+and pytest, and `signoff`. `.ci/run` installs the Python packages and runs `make test`.
+
+## Layout of the sources
+
+| Path | Contents |
+|---|---|
+| `spice/` | one block a file: `bias`, `hold_cell`, `write_source`, `umatrim_core`, `comparator`, `buffer`, and the analog top `umatrim` with the write-control and pin kit gates |
+| `rtl/umatrim_seq.sv` | the write sequencer, run inside ngspice by d_cosim |
+| `benches/` | plain ngspice decks, one a bench |
+| `measure/` | the post-processors that turn the system benches' records into figures |
+| `tests/` | unit tests of the measurements |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `doc/` | design review, design notes and the design-review results |
+
+## CI time
+
+The full `signoff run` took 40 minutes on 8 cores with `-j 6`, while two other
+simulations shared the machine. Its runs, summed by bench (each run's own wall time, so
+with the others' contention included):
+
+| Bench | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|
+| write | 5 corners | 14.5 | 72 |
+| mismatch | 30 samples at tt | 2.0 | 60 |
+| droop | 5 corners at 70 C | 11.8 | 59 |
+| supply | 5 corners | 6.8 | 34 |
+| hold, startup, buffer, noise | 21 | under 0.2 | 2 |
+
+That is about 230 CPU-minutes, so roughly 30 minutes of CI on 8 cores and close to two
+hours on 2 cores. The transient benches spend their time on the 4 MHz clock's edges, which
+the kit gates resolve at transistor level. One timed run of each row bench at tt, alone,
+is kept in `doc/results/times.txt` (`make times`).

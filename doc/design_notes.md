@@ -1,0 +1,77 @@
+# Design notes
+
+Failures met while designing, each with its cause and fix. Figures are from schematic
+simulation with `signoff sim` at the corner named.
+
+## Hold cell and write source
+
+- **Operating point failed at ss on a long pfet.** A pfet_01v8 of W = 0.42 um and L = 20 um
+  makes BSIM4 stop (Pclm < 0), and ngspice reports it only as "Transient op failed". The
+  long devices use W = 0.5 um, and every size in the core was run at all five corners.
+- **No model above L = 20 um.** The kit's bins end at L = 20.2 um, so the fine sources are
+  series stacks of W = 0.5 um, L = 17 um devices (four for up, six for down).
+- **Recovery of 0.33 mV at a 1 uA hold current.** The pfet_01v8 gives only gm/Id of about
+  17.5 /V in weak inversion (n near 2.2), and a wider input did not help. The hold current
+  is 4 I_B (about 2 uA), which gives 0.12 to 0.21 mV over the corners.
+- **Reset took 2.7 us at fs.** An nfet_01v8 with its source near 1.05 V, slow N and 70 C
+  passed about 1 uA. The reset T-switch is nfet_01v8_lvt with W = 2 um on the out side,
+  which settles in 0.44 us.
+- **Coarse-up source 11% high at L = 7 um** (0.45 I_B). L = 8 um gives 0.40 I_B.
+- **Default gmin fakes droop.** The default 1e-12 S on each fg junction leaks about 1 pA
+  and moves the AC operating point. The block benches set `gmin=1e-15`.
+- **The 1e12 ohm DC path of the AC bench failed at 70 C.** About 1 pA of leakage pushed out
+  to 1.82 V. The bench uses a 1e10 ohm path and reads the gain at 100 Hz.
+- **Supply tracking loses about 10 dB with the bias cell.** The core alone reads -51 dB on
+  an ideal bias and -41 to -44 dB on the bias cell, because I_B moves by about 8% per volt
+  of VDD and shifts the input's Vsg. This was inferred from the two runs, not isolated.
+  The fix belongs in the bias (cascoded mirrors in the beta multiplier) and is open.
+
+## Output buffer
+
+- **Nulling resistor with its gate at VDD.** The triode device ran from 92 kohm to 817 kohm
+  over the corners (Rz times gm of the output device from 7 to 55), which gave -18 degrees of
+  phase margin at fs and 38 at ff. Its Vgs equalled the output device's Vsg, smallest at
+  1.98 V and 70 C. Rz is now an nfet_01v8_lvt whose gate comes from a replica branch that
+  follows the bias current, which holds Rz times gm at 7.7 to 9.3.
+- **Slew of 0.36 to 0.44 V/us.** The tail current equalled the folding-source current, so a
+  slewing pair pulled its drain to 0.15 V and the tail went into triode. A pfet W = 4 um,
+  L = 2 um mirrored from the W = 2 um pbias diode also gives 1.45 I_B rather than 2. The
+  tail is now 1.5 I_B, the folding sources carry 1.3 times the tail, and Cc fell from 1 pF
+  to 0.78 pF.
+- **Follower error of -5.0 mV at a 0.34 V input (ss, 1.62 V).** The lvt pair's tail sat at
+  3 mV. A pfet_01v8 pair with an I_B/2 tail, summed into the folded load, brings it to
+  -0.23 mV. An I_B tail there cut the ff phase margin to 69.6 degrees.
+- **Offset that moved with VDD.** With a plain NMOS mirror load the two drains sat at Vgs
+  and at VDD - Vsg, which gave -49 dB on the buffer's share of supply tracking. Cascoding
+  the load from ncas brings it to -66 dB, and the ff offset from 2.0 to 0.32 mV.
+- **Plain ngspice stops at ss on a Pclm check** in the bias cell's long pfet unless the run
+  has signoff's `.spiceinit` (`ngbehavior=hsa`, `ng_nomodcheck`). Scratch runs copy it.
+
+## Bias
+
+- **Start-up settling of 5.6 us at ff from integration error.** Trapezoidal integration left
+  a current error of up to 10% drifting through the 0 V meter while every node was still.
+  The start-up and operating-point benches use `method=gear`.
+- **ramp_us could not be read in `.control`.** A `.param` is not visible there, and the deck
+  stopped on an invalid TSTEP. The deck passes it with `.csparam`.
+- **A probe on the start-up device voided the planted-fault run.** With the device removed,
+  `@m...[id]` stopped the deck, so the fault showed as "not measured" instead of a miss.
+  The probe is kept in `bias_op` only.
+- **The nbias copy reads about 12% high.** A W = 2 um, L = 2 um nfet on nbias with its drain
+  at VDD carries more than the diode (DIBL). The pbias copy with its drain at 0 V is within
+  1%. Blocks that need an exact ratio copy the reference at a similar drain voltage.
+
+## Comparator
+
+- **Drains collapsed to 45 mV.** A W = 12 um, L = 4 um pfet on pbias gave 0.78 uA rather
+  than 1.5 uA, less than the 4 I_B tail. Bias currents are now built from W = 2 um, L = 2 um
+  copies of the reference devices.
+- **Width ratios were unreliable.** Narrow or other-bin pfets at L = 2 um do not carry
+  current in proportion to W (W = 5 um carried less than 2.5 times W = 2 um), which gave
+  an 8 mV systematic offset. The stages are symmetric and built from equal units.
+- **Slow-ramp lag of 0.5 to 1 us.** High-impedance single-ended nodes integrate on a slow
+  ramp. Each stage has a diode, own and cross-coupled load, and a pbias-ratioed gain stage
+  that gave 2.5 mV of offset became a mirror stage.
+- **Lag is still 230 ns at tt** (190 to 306 ns over the corners) against the 100 ns budget,
+  from a 30 ns first-stage node, a gain stage that slews on 0.15 to 0.2 uA, and about
+  0.3 mV of overdrive needed ahead of it. Open.
