@@ -37,14 +37,27 @@ demo: rtl
 	@grep -h '^write ' build/signoff/umatrim.sim.write/spec/write/tt/post.log
 
 # DESIGN-REVIEW RUNS
+RATES     := rates --corner ss,sf,ff
+RESET     := reset --corner tt,ss,ff,sf,fs
+COMPARE   := comparator --corner tt,ss,ff,sf,fs
+CMP_SWEEP := cmp_sweep --corner ss,sf,tt
+BUF_SWEEP := buf_sweep --corner ss,sf,tt
+BUF_LOW   := buf_low --corner tt,ss,ff,sf,fs --at vdd=1.62
+
+# Each result file names the run that made it on its first line.
+define sweep
+	echo "# made by make sweeps: $(SIGNOFF) sim signoff/umatrim.toml $(1) --samples 0 (schematic)" > doc/results/$(2).txt
+	$(SIGNOFF) sim signoff/umatrim.toml $(1) --samples 0 2>&1 | tee -a doc/results/$(2).txt
+endef
+
 sweeps: rtl
 	mkdir -p doc/results
-	$(SIGNOFF) sim signoff/umatrim.toml rates --corner ss,sf,ff --samples 0 2>&1 | tee doc/results/rates.txt
-	$(SIGNOFF) sim signoff/umatrim.toml reset --corner tt,ss,ff,sf,fs --samples 0 2>&1 | tee doc/results/reset.txt
-	$(SIGNOFF) sim signoff/umatrim.toml comparator --corner tt,ss,ff,sf,fs --samples 0 2>&1 | tee doc/results/comparator.txt
-	$(SIGNOFF) sim signoff/umatrim.toml cmp_sweep --corner ss,sf,tt --samples 0 2>&1 | tee doc/results/cmp_sweep.txt
-	$(SIGNOFF) sim signoff/umatrim.toml buf_sweep --corner ss,sf,tt --samples 0 2>&1 | tee doc/results/buf_sweep.txt
-	$(SIGNOFF) sim signoff/umatrim.toml buf_low --corner tt,ss,ff,sf,fs --at vdd=1.62 --samples 0 2>&1 | tee doc/results/buf_low.txt
+	$(call sweep,$(RATES),rates)
+	$(call sweep,$(RESET),reset)
+	$(call sweep,$(COMPARE),comparator)
+	$(call sweep,$(CMP_SWEEP),cmp_sweep)
+	$(call sweep,$(BUF_SWEEP),buf_sweep)
+	$(call sweep,$(BUF_LOW),buf_low)
 
 # One timed run of each row bench at tt, for the CI time table.
 times: rtl
@@ -53,6 +66,7 @@ times: rtl
 	  start=$$(date +%s); $(SIGNOFF) sim signoff/umatrim.toml $$bench --corner tt --samples 0 > /dev/null 2>&1; \
 	  echo "$$bench $$(( $$(date +%s) - start )) s"; \
 	done | tee doc/results/times.txt
+	sed -i '1i # made by make times: one signoff sim run of each row bench at tt, schematic, wall time' doc/results/times.txt
 
 clean:
 	rm -rf build

@@ -87,6 +87,28 @@ First review
        of the 4 MHz clock.
      - The ``write`` bench prints each phase's duration for every write.
 
+Results of the first review's runs
+----------------------------------
+
+All are schematic figures from ``make sweeps`` (``doc/results``) and the full
+``signoff run signoff/umatrim.toml``.
+
+- R1: each of the four write currents gives dV/dt within 0.5% of I/Ci at ss, sf and ff
+  (ratios 0.995 to 1.002). Reset reaches \|out - fg\| below 1 mV within 0.11 to 0.44 us
+  from fg = 0 V and from fg = VDD at every corner, against the 3 us of RESET.
+- R2: over a common mode of 0.45 to 1.45 V at ss, sf and tt the comparator's pair keeps
+  Vds of at least 0.44 V, its gain stays at or above 105.7 dB, and its trip moves by at
+  most 0.004 mV over 0.7 to 1.4 V. The buffer follows within 0.14 mV over the same range,
+  with at least 0.41 V on its pair. The buffer's phase margin at 1.4 V is at least 77
+  degrees on every corner.
+- R4 and R9: the write bench's log gives, for every write at every corner, vout at the trip
+  (0.62 to 0.70 mV above the target) and 5 us after done (0.95 to 1.28 mV above), and the
+  time in RESET, coarse up, coarse down and FINE. The longest write is 32.5 us at ss, where
+  FINE takes 15 us of its 20 us timeout.
+- Comparator lag on a fine ramp is 190 to 306 ns over the corners (``comparator`` bench),
+  against the 100 ns of the budget. The write error still meets its row because the lag
+  is of one sign, but the budget's margin is gone.
+
 Second review
 -------------
 

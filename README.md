@@ -27,8 +27,8 @@ with 3-bit per Cell Weights and 1 uA Current Steps" (Kim, Song, Kim, section II.
 ## Results
 
 Every figure below is from schematic simulation in ngspice with the kit's models, made by
-`signoff run signoff/umatrim.toml` (the full run of the corners tt, ss, ff, sf and fs,
-30 mismatch samples at tt). Nothing is extracted yet, because the core is not drawn.
+`signoff run signoff/umatrim.toml` in CI's script on a fresh clone (the corners tt, ss, ff,
+sf and fs, 30 mismatch samples at tt). Nothing is extracted yet, because the core is not drawn.
 "Worst" is the worst corner, and the corner is named.
 
 | Row | Limit | Figure | Worst corner | Source |
@@ -40,7 +40,7 @@ Every figure below is from schematic simulation in ngspice with the kit's models
 | Droop over 100 us at 70 C | at most 2 mV | 0.56 mV | ff | schematic |
 | Change in VDD minus the output per change in VDD | at most -40 dB | -41.1 dB | sf | schematic |
 | Supply current while writing | at most 20 uA | 16.2 uA of simulated devices; the sequencer's share is **not measured yet** | tt | schematic |
-| Buffer phase margin into 5 pF | at least 55 deg | 75.0 deg | ff | schematic |
+| Buffer phase margin into 5 pF and the comparator | at least 55 deg | 74.9 deg | ff | schematic |
 | Hold-cell loop phase margin | at least 45 deg | 77.2 deg | ss | schematic |
 | Bias settling after the supply ramp | at most 10 us | 0.55 us | sf, 1 us ramp | schematic |
 | Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 14.5 uV, an estimate from .noise | tt | schematic |
@@ -93,9 +93,9 @@ and pytest, and `signoff`. `.ci/run` installs the Python packages and runs `make
 
 ## CI time
 
-The full `signoff run` took 40 minutes on 8 cores with `-j 6`, while two other
-simulations shared the machine. Its runs, summed by bench (each run's own wall time, so
-with the others' contention included):
+`.ci/run` on a fresh clone took 30 minutes on 8 cores, 29 of them in the spec check, while
+the design-review sweeps shared the machine. An earlier full run with `-j 6` gave these
+wall times, each run's own and so with the contention of the others included:
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
@@ -105,7 +105,8 @@ with the others' contention included):
 | supply | 5 corners | 6.8 | 34 |
 | hold, startup, buffer, noise | 21 | under 0.2 | 2 |
 
-That is about 230 CPU-minutes, so roughly 30 minutes of CI on 8 cores and close to two
-hours on 2 cores. The transient benches spend their time on the 4 MHz clock's edges, which
-the kit gates resolve at transistor level. One timed run of each row bench at tt, alone,
-is kept in `doc/results/times.txt` (`make times`).
+That is about 230 CPU-minutes, close to two hours on a 2-core machine. The transient
+benches take about 200 time steps per simulated microsecond, ten times what the 50 ns step
+ceiling needs, which points to the 4 MHz clock's edges through the kit gates (the split was
+not measured). One run of each row bench at tt, alone on the machine, is timed in
+`doc/results/times.txt` (`make times`).
