@@ -94,19 +94,17 @@ and pytest, and `signoff`. `.ci/run` installs the Python packages and runs `make
 ## CI time
 
 `.ci/run` on a fresh clone took 30 minutes on 8 cores, 29 of them in the spec check, while
-the design-review sweeps shared the machine. An earlier full run with `-j 6` gave these
-wall times, each run's own and so with the contention of the others included:
+the design-review sweeps shared the machine. One run of each row bench at tt, alone on the
+machine (`make times`, `doc/results/times.txt`), gives the cost of the spec check:
 
-| Bench | Runs | Minutes a run | Minutes in all |
+| Bench | Runs | Seconds a run at tt | Minutes in all |
 |---|---|---|---|
-| write | 5 corners | 14.5 | 72 |
-| mismatch | 30 samples at tt | 2.0 | 60 |
-| droop | 5 corners at 70 C | 11.8 | 59 |
-| supply | 5 corners | 6.8 | 34 |
-| hold, startup, buffer, noise | 21 | under 0.2 | 2 |
+| write | 5 corners | 268 | 22 |
+| mismatch | 30 samples at tt | 34 | 17 |
+| droop | 5 corners at 70 C | 197 | 16 |
+| supply | 5 corners | 148 | 12 |
+| buffer, hold, startup, noise | 21 | 2 to 4 | 1 |
 
-That is about 230 CPU-minutes, close to two hours on a 2-core machine. The transient
-benches take about 200 time steps per simulated microsecond, ten times what the 50 ns step
-ceiling needs, which points to the 4 MHz clock's edges through the kit gates (the split was
-not measured). One run of each row bench at tt, alone on the machine, is timed in
-`doc/results/times.txt` (`make times`).
+That is about 70 CPU-minutes, taking the tt times for every corner (the ss writes run
+longer). Runs in parallel slow one another: in a full run with `-j 6` the write bench took
+14.5 minutes a corner rather than 4.5, so the 8-core time is well above 70/8 minutes.
