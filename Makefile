@@ -2,7 +2,6 @@ SIGNOFF   ?= signoff
 CONFIGS   := $(wildcard signoff/*.toml)
 LIMITS    := $(wildcard signoff/*.limits.toml)
 CONFIGS   := $(filter-out $(LIMITS),$(CONFIGS))
-CORNERS   := tt ss ff sf fs
 SEQUENCER := build/seq/umatrim_seq.vvp
 
 .PHONY: all rtl test pytest signoff demo sweeps times clean

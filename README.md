@@ -93,8 +93,8 @@ and pytest, and `signoff`. `.ci/run` installs the Python packages and runs `make
 
 ## CI time
 
-`.ci/run` on a fresh clone took 30 minutes on 8 cores, 29 of them in the spec check, while
-the design-review sweeps shared the machine. One run of each row bench at tt, alone on the
+`.ci/run` on a fresh clone took 18 minutes on 8 cores with nothing else running (the spec
+check 1074 s), and 30 minutes when the design-review sweeps shared the machine. One run of each row bench at tt, alone on the
 machine (`make times`, `doc/results/times.txt`), gives the cost of the spec check:
 
 | Bench | Runs | Seconds a run at tt | Minutes in all |

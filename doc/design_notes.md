@@ -75,3 +75,13 @@ simulation with `signoff sim` at the corner named.
 - **Lag is still 230 ns at tt** (190 to 306 ns over the corners) against the 100 ns budget,
   from a 30 ns first-stage node, a gain stage that slews on 0.15 to 0.2 uA, and about
   0.3 mV of overdrive needed ahead of it. Open.
+
+## System benches
+
+- **A 47 us write took 3 minutes.** A TSTEP of 2 ns also set the largest time step to 2 ns.
+  The system decks now give a 50 ns ceiling, which ran the same write in about a third of
+  the time and moved its error by 0.014 mV at tt.
+- **A mismatch sample went missing from the spread.** The mismatch figure was printed only
+  for writes within the 10 mV read-back tolerance, so a sample at +10.6 mV gave no value
+  and the sigma row could not be judged. Every write that reaches done without error now
+  prints its error, and the tolerance only counts it as a failed write.
