@@ -3,10 +3,11 @@ CONFIGS   := $(wildcard signoff/*.toml)
 LIMITS    := $(wildcard signoff/*.limits.toml)
 CONFIGS   := $(filter-out $(LIMITS),$(CONFIGS))
 SEQUENCER := build/seq/umatrim_seq.vvp
+LAYOUT    := build/gds/umatrim_core.gds
 
-.PHONY: all rtl test pytest signoff demo sweeps times clean
+.PHONY: all rtl layout layout-png test pytest signoff demo sweeps crossed times clean
 
-all: rtl
+all: rtl layout
 
 # LOGIC
 rtl: $(SEQUENCER)
@@ -15,6 +16,18 @@ $(SEQUENCER): rtl/umatrim_seq.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
 
+# LAYOUT
+# PYTHON_EXE is the machine's Python with the klayout module.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/umatrim_core.py
+	@test -n "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE, a Python with klayout.db, is not set" >&2; exit 1; }
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/umatrim_core.py $@
+
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/umatrim_core_layout.png
+
 # TESTS
 test: pytest signoff
 
@@ -22,7 +35,7 @@ pytest:
 	python3 -m pytest -q tests
 
 # signoff empties its own folder on every run, so keep each verdict beside it.
-signoff: rtl
+signoff: rtl layout
 	mkdir -p build/verdicts
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -57,6 +70,16 @@ sweeps: rtl
 	$(call sweep,$(CMP_SWEEP),cmp_sweep)
 	$(call sweep,$(BUF_SWEEP),buf_sweep)
 	$(call sweep,$(BUF_LOW),buf_low)
+
+# Each block's shortest bench at the crossings of process, supply, temperature and passives
+# that the locked corners leave out. Failures are recorded too.
+CROSSED_CORNERS := ss_cold_high,ff_hot_low,sf_hot_high,fs_cold_low,ss_rc_low,ff_rc_high
+CROSSED_BENCHES := startup core hold buffer comparator
+
+crossed: rtl layout
+	mkdir -p doc/results
+	echo "# made by make crossed: $(SIGNOFF) sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 (extracted core, schematic elsewhere)" > doc/results/crossed.txt
+	$(SIGNOFF) sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 2>&1 | tee -a doc/results/crossed.txt
 
 # One timed run of each row bench at tt, for the CI time table.
 times: rtl

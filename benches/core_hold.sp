@@ -21,13 +21,10 @@ xbufhigh vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_1
 
 * CORE AND BUFFER LOAD
 vcoresense vdd vddcore 0
-xcore vddcore 0 out fg vrep nbias pbias ncas up up_b low high coarse coarse_b reset reset_b umatrim_core
+xcore vddcore 0 out fg vrep nbias pbias up up_b low high coarse coarse_b reset reset_b umatrim_core
 xbuffer vdd 0 out vout vout nbias pbias ncas buffer
 cload vout 0 5p
 
-* The default gmin of 1e-12 S on every junction of fg would leak about 1 pA each, as much as
-* the real junctions at 70 C, so it is lowered.
-.option gmin=1e-15
 
 .control
 save v(out) v(fg) v(vdd) i(vcoresense)

@@ -16,30 +16,29 @@ xinvlow vdd 0 0 vdd vdd low sky130_fd_sc_hd__inv_1
 * break at fg is avoided because it counts the passive path through Ci as forward gain.
 * fg gets its DC point through 1e10 ohm to out, in series with a level source. That path is
 * open above 10 Hz and still outweighs the picoamps of junction leakage at 70 C. It is part of
-* the reciprocal network, so it only lowers T below 10 Hz. gmin is lowered because the default
-* 1e-12 S on every junction of fg would shift the DC point.
-.option gmin=1e-15
+* the reciprocal network, so it only lowers T below 10 Hz. It relies on the configuration's low
+* gmin, because the default 1e-12 S on every junction of fg would shift the DC point.
 
 * LOW LEVEL, OUT AT THE RESET LEVEL
-xlowf vdd 0 outlowf fglowf vreplowf nbias pbias ncas low high low high low high low high umatrim_core
+xlowf vdd 0 outlowf fglowf vreplowf nbias pbias low high low high low high low high umatrim_core
 xbuflowf vdd 0 outlowf voutlowf voutlowf nbias pbias ncas buffer
 cloadlowf voutlowf 0 5p
 rdclowf outlowf fglowf 1e10
 iinjlowf 0 fglowf dc 0 ac 1
-xlowo vdd 0 outlowo fglowo vreplowo nbias pbias ncas low high low high low high low high umatrim_core
+xlowo vdd 0 outlowo fglowo vreplowo nbias pbias low high low high low high low high umatrim_core
 xbuflowo vdd 0 outlowo voutlowo voutlowo nbias pbias ncas buffer
 cloadlowo voutlowo 0 5p
 rdclowo outlowo fglowo 1e10
 iinjlowo 0 outlowo dc 0 ac 1
 
 * HIGH LEVEL, OUT AT 1.4 V
-xhighf vdd 0 outhighf fghighf vrephighf nbias pbias ncas low high low high low high low high umatrim_core
+xhighf vdd 0 outhighf fghighf vrephighf nbias pbias low high low high low high low high umatrim_core
 xbufhighf vdd 0 outhighf vouthighf vouthighf nbias pbias ncas buffer
 cloadhighf vouthighf 0 5p
 rdchighf outhighf levelhighf 1e10
 blevelhighf levelhighf fghighf v=1.4-v(fghighf)
 iinjhighf 0 fghighf dc 0 ac 1
-xhigho vdd 0 outhigho fghigho vrephigho nbias pbias ncas low high low high low high low high umatrim_core
+xhigho vdd 0 outhigho fghigho vrephigho nbias pbias low high low high low high low high umatrim_core
 xbufhigho vdd 0 outhigho vouthigho vouthigho nbias pbias ncas buffer
 cloadhigho vouthigho 0 5p
 rdchigho outhigho levelhigho 1e10
@@ -53,11 +52,11 @@ vsupplyac vddac 0 {vdd} ac 1
 xbiasac vddac 0 nbiasac pbiasac ncasac bias
 xbufhighac vddac 0 0 vddac vddac highac sky130_fd_sc_hd__buf_1
 xinvlowac vddac 0 0 vddac vddac lowac sky130_fd_sc_hd__inv_1
-xlowv vddac 0 outlowv fglowv vreplowv nbiasac pbiasac ncasac lowac highac lowac highac lowac highac lowac highac umatrim_core
+xlowv vddac 0 outlowv fglowv vreplowv nbiasac pbiasac lowac highac lowac highac lowac highac lowac highac umatrim_core
 xbuflowv vddac 0 outlowv voutlowv voutlowv nbiasac pbiasac ncasac buffer
 cloadlowv voutlowv 0 5p
 rdclowv outlowv fglowv 1e11
-xhighv vddac 0 outhighv fghighv vrephighv nbiasac pbiasac ncasac lowac highac lowac highac lowac highac lowac highac umatrim_core
+xhighv vddac 0 outhighv fghighv vrephighv nbiasac pbiasac lowac highac lowac highac lowac highac lowac highac umatrim_core
 xbufhighv vddac 0 outhighv vouthighv vouthighv nbiasac pbiasac ncasac buffer
 cloadhighv vouthighv 0 5p
 rdchighv outhighv levelhighv 1e11

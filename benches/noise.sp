@@ -7,7 +7,7 @@ Vsupply vdd 0 {vdd}
 
 * BLOCKS
 Xbias vdd 0 nbias pbias ncas bias
-Xcore vdd 0 out fg vrep nbias pbias ncas up up_b down down_b coarse coarse_b reset reset_b
+Xcore vdd 0 out fg vrep nbias pbias up up_b down down_b coarse coarse_b reset reset_b
 + umatrim_core
 Xbuffer vdd 0 out vout vout nbias pbias ncas buffer
 Xcomparator vdd 0 vout vtarget comp nbias pbias ncas comparator

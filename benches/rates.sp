@@ -19,7 +19,7 @@ xbufcoarse coarsein 0 0 vdd vdd coarse sky130_fd_sc_hd__buf_1
 xinvcoarse coarse 0 0 vdd vdd coarse_b sky130_fd_sc_hd__inv_1
 
 * CORE UNDER TEST AND BUFFER LOAD
-xcore vdd 0 out fg vrep nbias pbias ncas up up_b down down_b coarse coarse_b reset reset_b umatrim_core
+xcore vdd 0 out fg vrep nbias pbias up up_b down down_b coarse coarse_b reset reset_b umatrim_core
 xbuffer vdd 0 out vout vout nbias pbias ncas buffer
 cload vout 0 5p
 
@@ -29,13 +29,13 @@ xinvlow vdd 0 0 vdd vdd low sky130_fd_sc_hd__inv_1
 
 * CURRENT PROBES
 * Each copy holds fg at its own vrep through an ammeter, with one current switched in.
-xcoarseup vdd 0 outcu fgcu vrepcu nbias pbias ncas high low low high high low low high umatrim_core
+xcoarseup vdd 0 outcu fgcu vrepcu nbias pbias high low low high high low low high umatrim_core
 vcoarseup fgcu vrepcu 0
-xcoarsedown vdd 0 outcd fgcd vrepcd nbias pbias ncas low high high low high low low high umatrim_core
+xcoarsedown vdd 0 outcd fgcd vrepcd nbias pbias low high high low high low low high umatrim_core
 vcoarsedown vrepcd fgcd 0
-xfineup vdd 0 outfu fgfu vrepfu nbias pbias ncas high low low high low high low high umatrim_core
+xfineup vdd 0 outfu fgfu vrepfu nbias pbias high low low high low high low high umatrim_core
 vfineup fgfu vrepfu 0
-xfinedown vdd 0 outfd fgfd vrepfd nbias pbias ncas low high high low low high low high umatrim_core
+xfinedown vdd 0 outfd fgfd vrepfd nbias pbias low high high low low high low high umatrim_core
 vfinedown vrepfd fgfd 0
 
 * CAPACITOR PROBE

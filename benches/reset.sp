@@ -12,12 +12,12 @@ xbufhigh vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_1
 xinvlow vdd 0 0 vdd vdd low sky130_fd_sc_hd__inv_1
 
 * FG STARTS AT 0 V
-xlow vdd 0 outlow fglow vreplow nbias pbias ncas low high low high low high reset reset_b umatrim_core
+xlow vdd 0 outlow fglow vreplow nbias pbias low high low high low high reset reset_b umatrim_core
 xbuflow vdd 0 outlow voutlow voutlow nbias pbias ncas buffer
 cloadlow voutlow 0 5p
 
 * FG STARTS AT VDD
-xhigh vdd 0 outhigh fghigh vrephigh nbias pbias ncas low high low high low high reset reset_b umatrim_core
+xhigh vdd 0 outhigh fghigh vrephigh nbias pbias low high low high low high reset reset_b umatrim_core
 xbufhigh2 vdd 0 outhigh vouthigh vouthigh nbias pbias ncas buffer
 cloadhigh vouthigh 0 5p
 

@@ -32,11 +32,16 @@ def _sequencer_current(path=SEQUENCER_CURRENT):
     raise RecordError(f"{path}: no sequencer_current_ua line")
 
 
-def write_figures(record, sequencer_current=None):
-    """Pattern writes: failures, worst error, longest write, supply current."""
+def _writes(record):
+    """Every write of a record, its log lines and the count of failed writes."""
     writes = find_writes(record)
     lines = [describe(write) for write in writes]
-    figures = {"failed_writes": sum(not write.ok for write in writes)}
+    return writes, lines, {"failed_writes": sum(not write.ok for write in writes)}
+
+
+def write_figures(record, sequencer_current=None):
+    """Pattern writes: failures, worst error, longest write, supply current."""
+    writes, lines, figures = _writes(record)
 
     errors = [abs(write.error) for write in writes if write.error is not None]
     if errors:
@@ -62,9 +67,7 @@ def write_figures(record, sequencer_current=None):
 
 def mismatch_figures(record):
     """One write: its signed error, for the spread over mismatch samples."""
-    writes = find_writes(record)
-    lines = [describe(write) for write in writes]
-    figures = {"failed_writes": sum(not write.ok for write in writes)}
+    writes, lines, figures = _writes(record)
     if len(writes) != 1:
         raise RecordError(f"expected one write, found {len(writes)}")
     # A sample past the read-back tolerance still counts in the spread.
@@ -77,9 +80,7 @@ def mismatch_figures(record):
 def droop_figures(record):
     """Writes held for HOLD_TIME: the larger droop magnitude."""
     time, vout = record["time"], record["vout"]
-    writes = find_writes(record)
-    lines = [describe(write) for write in writes]
-    figures = {"failed_writes": sum(not write.ok for write in writes)}
+    writes, lines, figures = _writes(record)
 
     droops = []
     for write in writes:
@@ -99,9 +100,7 @@ def supply_figures(record):
     """Writes followed by a supply step and its return: worst tracking in dB."""
     time, vdd = record["time"], record["vdd"]
     headroom = vdd - record["vout"]
-    writes = find_writes(record)
-    lines = [describe(write) for write in writes]
-    figures = {"failed_writes": sum(not write.ok for write in writes)}
+    writes, lines, figures = _writes(record)
 
     ratios = []
     for write in writes:
@@ -135,13 +134,46 @@ def supply_figures(record):
     return lines, figures
 
 
+def low_trim_figures(record):
+    """A write followed by one supply fall: tracking over the fall in dB."""
+    time, vdd = record["time"], record["vdd"]
+    headroom = vdd - record["vout"]
+    writes, lines, figures = _writes(record)
+    if len(writes) != 1:
+        raise RecordError(f"expected one write, found {len(writes)}")
+    write = writes[0]
+    if not write.ok:
+        lines.append("tracking over the fall not measured: the write failed")
+        return lines, figures
+
+    after = time > write.done + READ_DELAY
+    high, low = vdd[after].max(), vdd[after].min()
+    if high - low < 0.1:
+        lines.append("tracking over the fall not measured: the supply does not fall")
+        return lines, figures
+    start = time[after][np.argmax(vdd[after] < high - 1e-3)]
+    settled = time[after][np.argmax(vdd[after] < low + 1e-3)] + SUPPLY_SETTLE
+    before = mean_over(time, headroom, start - SUPPLY_WINDOW - 1e-6, start - 1e-6)
+    final = mean_over(time, headroom, settled, settled + SUPPLY_WINDOW)
+    ratio = (final - before) / (low - high)
+    lines.append(f"VDD {high:.3f} V to {low:.3f} V, VDD - vout moved {(final - before) * 1e3:+.3f} mV")
+    figures["tracking_db"] = 20 * math.log10(max(abs(ratio), 1e-9))
+    return lines, figures
+
+
 def startup_figures(record, ramp_end, band):
     """Bias start-up: last entry into a fixed current band, less the ramp's end."""
     time, current = record["time"], record["ibias"]
     low, high = band
     inside = (current >= low) & (current <= high)
+    if time[-1] <= ramp_end:
+        raise RecordError("the record ends before the supply ramp does")
     if not inside[-1]:
-        raise RecordError(f"the bias current ends at {current[-1] * 1e6:.3f} uA, outside its band")
+        # A bias that never settles prints the whole record after the ramp, a lower bound
+        # that fails the row, rather than no figure at all.
+        lines = [f"bias current ends at {current[-1] * 1e6:.4f} uA, outside its band: "
+                 "settle_us is a lower bound, the record's length after the ramp"]
+        return lines, {"settle_us": (time[-1] - ramp_end) * 1e6, "ibias_ua": current[-1] * 1e6}
     outside = np.nonzero(~inside)[0]
     entry = time[0] if len(outside) == 0 else time[outside[-1] + 1]
     settle = max(0.0, entry - ramp_end) * 1e6
@@ -154,6 +186,7 @@ COLUMNS = {
     "mismatch": LOGIC_COLUMNS,
     "droop": LOGIC_COLUMNS,
     "supply": LOGIC_COLUMNS,
+    "low_trim": LOGIC_COLUMNS,
     "startup": ["ibias"],
 }
 
@@ -169,5 +202,6 @@ def run(bench, folder, ramp_us=None, band=(0.3e-6, 0.9e-6)):
         lines, figures = startup_figures(record, ramp_us * 1e-6, band)
     else:
         lines, figures = {"mismatch": mismatch_figures, "droop": droop_figures,
-                          "supply": supply_figures}[bench](record)
+                          "supply": supply_figures,
+                          "low_trim": low_trim_figures}[bench](record)
     _report(lines, figures)

@@ -1,5 +1,6 @@
 """Write records of the transistor benches: each write's outcome and timing."""
 
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -16,7 +17,7 @@ LOGIC_COLUMNS = ["vdd", "vout", "vtarget", "write", "done", "error", "busy", "co
 class Write:
     start: float
     end: float                          # next write request, or the end of the record
-    target: float
+    target: float                       # vtarget at done, or at the request without one
     done: float | None = None
     errored: bool = False
     read: float | None = None           # vout at done + READ_DELAY
@@ -56,9 +57,11 @@ def find_writes(record):
 
     writes = []
     for start, end in zip(starts, ends):
-        write = Write(start=start, end=end, target=value_at(time, record["vtarget"], start))
+        write = Write(start=start, end=end, target=math.nan)
         done = done_edges[(done_edges > start) & (done_edges < end)]
         write.errored = bool(np.any((error_edges > start) & (error_edges < end)))
+        # The target source may still be settling at the request, so it is read at done.
+        write.target = value_at(time, record["vtarget"], float(done[0]) if len(done) else start)
         if len(done):
             write.done = float(done[0])
             if write.done + READ_DELAY < end:
@@ -97,6 +100,11 @@ def describe(write):
         text += f", vout at trip {write.trip:.5f} V"
     if write.read is not None:
         text += f", at done + 5 us {write.read:.5f} V, error {write.error * 1e3:+.3f} mV"
+        if write.trip is not None:
+            # The trip term holds the comparator's offset and its lag on the fine ramp, the
+            # step after it the pedestal, the hold's recovery and the buffer's settling.
+            text += (f" (trip {(write.trip - write.target) * 1e3:+.3f},"
+                     f" after the trip {(write.read - write.trip) * 1e3:+.3f} mV)")
     if write.errored:
         text += ", error set"
     return text + ("" if write.ok else ", FAILED")

@@ -2,10 +2,11 @@
 `timescale 1ns/1ps
 
 module umatrim_seq #(
-  parameter int RESET_CYCLES     = 12,  // 3 us at 4 MHz, covers a full buffer fall
+  parameter int RESET_CYCLES     = 16,  // 4 us, a fall from the rail and the comparator's recovery at ss
   parameter int COARSE_CYCLES    = 80,  // 20 us
-  parameter int STEP_BACK_CYCLES = 12,  // 3 us
-  parameter int FINE_CYCLES      = 80   // 20 us
+  parameter int STEP_BACK_CYCLES = 16,  // 4 us at the halved coarse-down rate
+  parameter int FINE_CYCLES      = 80,  // 20 us
+  parameter int SENSE_CYCLES     = 3    // synchroniser plus comparator lag
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -40,6 +41,7 @@ module umatrim_seq #(
   logic [2:0] write_sync;
   logic       above;
   logic       write_request;
+  logic       sensed;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -52,6 +54,7 @@ module umatrim_seq #(
   end
 
   assign above         = comp_sync[1];
+  assign sensed        = count >= 7'(SENSE_CYCLES);
   assign write_request = write_sync[1] & ~write_sync[2];
 
   // STATE MACHINE
@@ -83,11 +86,14 @@ module umatrim_seq #(
           count    <= '0;
         end
 
+        // Each phase reads comp only once the synchroniser holds a sample taken after the
+        // comparator has answered to the phase's own current. Earlier samples can belong to
+        // the previous phase, and one of them once ended a fine phase before its current ran.
         COARSE:
-          if (going_up && above) begin
+          if (sensed && going_up && above) begin
             state <= STEP_BACK;
             count <= '0;
-          end else if (!going_up && !above) begin
+          end else if (sensed && !going_up && !above) begin
             state <= FINE;
             count <= '0;
           end else if (count == 7'(COARSE_CYCLES - 1)) begin
@@ -97,7 +103,7 @@ module umatrim_seq #(
 
         // Fine always approaches from below, so the error keeps one sign.
         STEP_BACK:
-          if (!above) begin
+          if (sensed && !above) begin
             state <= FINE;
             count <= '0;
           end else if (count == 7'(STEP_BACK_CYCLES - 1)) begin
@@ -106,7 +112,7 @@ module umatrim_seq #(
           end
 
         FINE:
-          if (above) begin
+          if (sensed && above) begin
             state <= DONE;
             done  <= 1'b1;
           end else if (count == 7'(FINE_CYCLES - 1)) begin

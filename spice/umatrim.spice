@@ -4,7 +4,7 @@
 
 * BLOCKS
 Xbias vdd vss nbias pbias ncas bias
-Xcore vdd vss out fg vrep nbias pbias ncas up up_b down down_b coarse coarse_b reset reset_b
+Xcore vdd vss out fg vrep nbias pbias up up_b down down_b coarse coarse_b reset reset_b
 + umatrim_core
 Xbuffer vdd vss out vout vout nbias pbias ncas buffer
 Xcomparator vdd vss vout vtarget comp nbias pbias ncas comparator

@@ -16,7 +16,7 @@ xfinedown3 finedown2 pbias finedown3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=17 ad=0
 xfinedown4 finedown3 pbias finedown4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=17 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stack
 xfinedown5 finedown4 pbias finedown5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=17 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stack
 xfinedown6 finedown5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=17 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ top of the stack
-xcoarsedown coarsedown pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.4 I_B, 0.1 V/us into Ci
+xcoarsedown coarsedown pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about half the coarse-up current, so the step back lands nearer the target
 xcdnon coarsedown coarse sourcedown vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ steering, a PMOS would not turn on near V(fg)
 xcdnoff coarsedown coarse_b vrep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches xcdnon
 
@@ -29,10 +29,4 @@ xupc sinkup up_b vrep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244
 xdnf sourcedown down fg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches xupf
 xdnd fg down_b fg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half of xdnf
 xdnc sourcedown down_b vrep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches xupc
-
-* WIRE LOADS
-cwsinkup sinkup vss 2f
-cwsourcedown sourcedown vss 2f
-cwcoarseup coarseup vss 1f
-cwcoarsedown coarsedown vss 1f
 .ends write_source

@@ -172,8 +172,12 @@ def test_startup_late_kick_gives_its_delay():
 
 def test_startup_never_entering_fails():
     record = startup_record(lambda t: 0.0 * t)
+    lines, figures = benches.startup_figures(record, ramp_end=1e-6, band=(0.3e-6, 0.9e-6))
+    assert figures["settle_us"] == pytest.approx((record["time"][-1] - 1e-6) * 1e6)
+    assert figures["settle_us"] > 10
+    assert "outside its band" in lines[0]
     with pytest.raises(RecordError):
-        benches.startup_figures(record, ramp_end=1e-6, band=(0.3e-6, 0.9e-6))
+        benches.startup_figures(record, ramp_end=record["time"][-1] + 1e-6, band=(0.3e-6, 0.9e-6))
 
 
 def write_table(path, names, rows):
@@ -196,3 +200,48 @@ def test_load_rejects_missing_and_garbled(tmp_path):
     write_table(backwards, ["time", "vout"], [["1e-9", "1"], ["0", "1"]])
     with pytest.raises(RecordError):
         load(backwards, ["vout"])
+
+
+def test_target_read_at_done_not_at_request():
+    # A target source that is still 200 mV low at the request and settles within 3 us.
+    record = pattern([(1.00, 10.0, 1.0008, False)])
+    time = record["time"]
+    start = 2e-6
+    late = (time >= start - 1e-6) & (time < start + 3e-6)
+    record["vtarget"][late] = 0.80 + 0.20 * (time[late] - (start - 1e-6)) / 4e-6
+    _, figures = benches.write_figures(record, sequencer_current=0.0)
+    assert figures["failed_writes"] == 0
+    assert figures["error_max_mv"] == pytest.approx(0.8, abs=1e-6)
+
+
+def falling_supply(time, high=1.98, low=1.62, start=50e-6, stop=60e-6):
+    return np.interp(time, [0, start, stop, 1], [high, high, low, low])
+
+
+@pytest.mark.parametrize("follow, expected", [(0.99, -40.0), (1.002, -53.98)])
+def test_low_trim_tracking_known_answer(follow, expected):
+    record = pattern([(0.70, 10.0, 0.70, False)], slot=78e-6, supply=falling_supply)
+    record["vout"] = record["vout"] + follow * (record["vdd"] - 1.98)
+    lines, figures = benches.low_trim_figures(record)
+    assert figures["tracking_db"] == pytest.approx(expected, abs=0.05)
+    assert any("VDD 1.980 V to 1.620 V" in line for line in lines)
+
+
+def test_low_trim_sign_and_size_of_the_move():
+    record = pattern([(0.70, 10.0, 0.70, False)], slot=78e-6, supply=falling_supply)
+    record["vout"] = record["vout"] + 0.995 * (record["vdd"] - 1.98)
+    lines, _ = benches.low_trim_figures(record)
+    # vout falls 0.5% less than VDD, so VDD - vout falls by 1.8 mV.
+    assert any("moved -1.800 mV" in line for line in lines)
+
+
+def test_low_trim_needs_a_good_write_and_a_fall():
+    failed = pattern([(0.70, 10.0, 0.75, False)], slot=78e-6, supply=falling_supply)
+    _, figures = benches.low_trim_figures(failed)
+    assert figures["failed_writes"] == 1 and "tracking_db" not in figures
+    flat = pattern([(0.70, 10.0, 0.70, False)], slot=78e-6)
+    _, figures = benches.low_trim_figures(flat)
+    assert "tracking_db" not in figures
+    short = pattern([(0.70, 10.0, 0.70, False)], slot=60e-6, supply=falling_supply)
+    with pytest.raises(RecordError):
+        benches.low_trim_figures(short)

@@ -18,13 +18,52 @@ simulation with `signoff sim` at the corner named.
   which settles in 0.44 us.
 - **Coarse-up source 11% high at L = 7 um** (0.45 I_B). L = 8 um gives 0.40 I_B.
 - **Default gmin fakes droop.** The default 1e-12 S on each fg junction leaks about 1 pA
-  and moves the AC operating point. The block benches set `gmin=1e-15`.
+  and moves the AC operating point. The configuration now sets `gmin=1e-15` for every run.
+  The droop bench at ff and 70 C on the first cut read 0.565 mV with the default and
+  0.045 mV with 1e-15 (`signoff sim ... droop --corner ff`, schematic, both runs).
+- **A cascoded hold load could not be nulled.** With the load cascoded on ncas, supply
+  tracking was -Cpg/Ci alone: -0.0027 to -0.0032 on the extracted core with ideal bias
+  currents (-50.0 dB at fs), and a capacitor from fg to ground only deepens a negative
+  figure. Without the cascode an L = 2 load gave +0.004 to +0.012 over the output range,
+  because gds moves with Vds. A self-cascode on nbias (xcas over xload) gives +0.0011 to
+  +0.0053 on the schematic, and Cp of 3.3 fF centres it (core bench and a level sweep at
+  1.62 V, 70 C and 1.98 V, 0 C, extracted). It also lowers the hold current to about
+  2.6 I_B, which raises the recovery step to 0.22 to 0.30 mV.
+- **fg shorted to vss through Cp.** The Cp strap used the 1.7 um via3 array of the Ci
+  corners, which overhung a 1.1 um plate and landed on its bottom plate. The array now
+  takes the smaller of the two sizes.
+- **Extra junction on fg after extraction.** Magic gives each dummy (source and drain both on
+  fg) a zero-area terminal, and ext2spice then hands one of them the whole fg diffusion. The
+  extracted fg carries 2.31 um2 of junction against 1.37 um2 drawn, so Cpg reads about
+  1 fF high. This errs on the pessimistic side and is left as extracted.
+- **Metal4 over the whole Ci block read as 94 fF from fg to out.** Magic counts metal4 over
+  the bottom plate as coupling even where the capm lies between them. The top plates are
+  now strapped only at their inner corners, which gives 9.0 fF to out and 1.35 fF to vss.
 - **The 1e12 ohm DC path of the AC bench failed at 70 C.** About 1 pA of leakage pushed out
   to 1.82 V. The bench uses a 1e10 ohm path and reads the gain at 100 Hz.
 - **Supply tracking loses about 10 dB with the bias cell.** The core alone reads -51 dB on
   an ideal bias and -41 to -44 dB on the bias cell, because I_B moves by about 8% per volt
   of VDD and shifts the input's Vsg. This was inferred from the two runs, not isolated.
   The fix belongs in the bias (cascoded mirrors in the beta multiplier) and is open.
+
+## Core layout
+
+- **No transistors under the strip's gates.** The strip helper drew diffusion only between the
+  gates, so Magic found no devices there. Diffusion now runs under every gate.
+- **Floating input sources.** The input pair's source columns stopped 0.1 um short of their
+  link to the VDD bus. The link now runs 0.5 um into each column.
+- **Gate bars that missed or touched.** The nbias bar missed its gates by 0.04 um, and the
+  coarse_b bar as first planned touched the vrep diffusion. Each gate now has a stem to a
+  bar at pad level.
+- **poly.2 and li.1.** xcoarseup's poly ended 0.18 um from the fine stack's sheet, and the
+  VDD li path overhung the lower tap row by 0.06 um. The gate now runs into the sheet and the
+  path ends at the row's edge.
+- **vrep and coarseup over the fg gates.** Their metal2 first crossed xin's gates and put
+  0.58 and 0.18 fF on fg. They now run below the pair (0.35 and 0.003 fF), and the vrep
+  label moved onto the new run after LVS saw vrep split.
+- **m2.2, m4.3 and the MIM contact overlap.** A 0.32 um pad against a 0.30 um wire left a
+  notch, and the centre metal4 square did not cover the corner via3s. The wire is 0.32 um and
+  the square 4.4 um.
 
 ## Output buffer
 
@@ -48,6 +87,15 @@ simulation with `signoff sim` at the corner named.
   has signoff's `.spiceinit` (`ngbehavior=hsa`, `ng_nomodcheck`). Scratch runs copy it.
 
 ## Bias
+
+- **I_B moved 12 to 18 %/V with VDD.** The xn2 bank's drain sits at VDD - Vsg, and its
+  channel-length modulation enters the beta multiplier's log term. Lengthening the NMOS to
+  L = 8 halved it and lengthening the PMOS hardly moved it. Cascodes on ncas over xn1 and the
+  bank bring it to 1.9 to 2.7 %/V over the corners (a pbias and a cascoded nbias copy, VDD
+  stepped by 36 mV, schematic).
+- **A dead bias printed no figure.** With the start-up device removed the start-up post
+  stopped with an error, so the row read "not measured" rather than failed. A current that
+  never settles now prints the record's length after the ramp as a lower bound.
 
 - **Start-up settling of 5.6 us at ff from integration error.** Trapezoidal integration left
   a current error of up to 10% drifting through the 0 V meter while every node was still.
