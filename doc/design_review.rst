@@ -159,3 +159,191 @@ Second review
      - Not built yet. The core gets an analog configuration with DRC and LVS, and the
        write, droop and supply benches take its extracted netlist.
      - Pending (``umatrim_core-layout``).
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed once it wrote its pattern at every corner on the schematic.
+Each finding below was first shown failing on the first cut, then fixed. The first cut's
+runs were made on a checkout of it with only the named bench or setting added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Write-error sigma of 4.5 mV over 30 samples at tt. The comparator's trip offset
+       is the whole spread: 4.29 mV sigma over 30 samples, split by device group as
+       folding sources 3.21, second stage 2.54, input pair 1.00, first-stage loads 0.96
+       and third stage 0.34 mV.
+     - high
+     - Input pair at 80 um2 a device, folding sources as stacks of pbias units at 80 um2
+       a side carrying 1.25 I_B, so the fold current and the loads' share drop, plain
+       diode loads, longer second-stage inputs. Offset storage was not needed.
+     - ``cmp_offset`` under 30 samples (1.77 mV sigma) and ``write_sigma``.
+   * - T2
+     - 0.70 V written at 1.98 V, then VDD falls to 1.62 V. On the first cut over 30
+       samples at tt, VDD - vout moved -14.9 to +9.9 mV (-27.6 to -55.6 dB), 19 of 28
+       measured samples worse than -40 dB, and two writes failed (T1). The buffer's
+       offset step at the handover was 7.64 mV sigma, from its NMOS load (5.53 mV) and
+       folding sources (5.43 mV), because the input gm at 0.34 V is a third of that at
+       0.70 V.
+     - high
+     - Sizing within the topology: a wider lvt pair that still carries a third of its
+       current at 0.34 V, a longer pfet pair with a larger share, long folding sources
+       and a low-gm/I load. The step is 0.46 mV sigma, -1.18 mV worst.
+     - ``buf_handover`` under 30 samples, and the system bench ``low_trim`` with the
+       row ``low_trim_tracking`` (30 samples at tt, at most -40 dB each).
+   * - T3
+     - Control-line coupling onto fg, and a comparator lag of 190 to 306 ns that puts the
+       trip 0.6 to 0.7 mV past the target.
+     - high
+     - up and up_b, down and down_b run as metal3 pairs below a VDD shield, with fg on
+       the capacitor's side. The extracted net coupling is +0.032 fF (up) and
+       -0.022 fF (down). The comparator's lag was not shortened (see below).
+     - Rows ``up_coupling`` and ``down_coupling`` of the drawn core (at most 0.3 fF
+       either way), ``write_error`` on the extracted core, and the write bench's
+       terms per write.
+   * - T4
+     - Droop with ngspice's default gmin: 0.565 mV at ff and 70 C on the first cut,
+       against 0.045 mV with gmin = 1e-15 S (droop bench, both runs schematic).
+     - medium
+     - ``[spice] options = "gmin=1e-15"`` in both configurations.
+     - ``droop``.
+   * - T5
+     - Supply tracking of -41.1 dB at sf. The bias current moved 12 to 18 %/V, and the
+       cascoded hold load left -Cpg/Ci, -0.0027 to -0.0032 on the extracted core
+       (-50.0 dB at fs), which a capacitor to ground cannot null.
+     - medium
+     - Cascodes inside the beta multiplier (1.9 to 2.7 %/V), a self-cascoded hold load
+       whose finite gain gives 1/T, and Cp of 3.3 fF against Ci.
+     - ``supply_tracking`` on the extracted core, the drawn core's row and its 30-sample
+       row ``core_tracking_mismatch``.
+   * - T6
+     - 16.2 uA of simulated current while writing at tt.
+     - medium
+     - Comparator 3.96 to 2.92 uA, buffer 6.56 to 5.41 uA, hold cell and replica 3.5 to
+       2.1 uA.
+     - ``analog_current_ua`` in the write bench. ``write_current`` waits for the
+       sequencer's current.
+   * - T7
+     - The start-up bench loaded the bias with 5 fF. Bias xp4 (W = 0.42 um, L = 20 um)
+       stops BSIM4 at ss with the model check on. The target was read at the request.
+     - low
+     - The start-up bench carries the core, the buffer with 5 pF and the comparator.
+       xp4 is W = 0.5 um. The target is read at done. A strobe shorter than a clock
+       period belongs to the sequencer's own bench, which is not built yet.
+     - ``bias_startup``, a plain ngspice operating point of xp4 at ss with the model check
+       on (W = 0.42 um stops with "Pclm is not positive", W = 0.5 um runs), and the unit
+       test of a target that settles late, which fails on the first cut's measurement.
+
+Results of the first cut's review
+---------------------------------
+
+- T3: the comparator's fine-ramp lag stays near 240 ns at tt after the offset resize, so the
+  trip lies 0.59 to 0.80 mV past the target over the corners. The write bench prints each
+  write's error as two terms, the trip (comparator offset and lag on the fine ramp) and the
+  step after it (pedestal, the hold's recovery and the buffer's settling). On the extracted
+  core the step after the trip is 0.43 to 0.80 mV. The lag stays listed in
+  ``signoff/pending`` against the plan's 100 ns.
+- T5: the drawn core alone with bench bias currents reads -56.0 to -62.5 dB over the five
+  corners (``core`` bench, extracted), and -56.8 dB worst over 30 samples at tt. A level
+  sweep of the same core at 1.62 V and 70 C with the output near 0.34 V, and at 1.98 V and
+  0 C with it near 1.76 V, gives -0.0021 to +0.0013 (-53.7 dB worst).
+
+Reviews of changed plans
+------------------------
+
+Two blocks changed their architecture in these repairs. Each plan went to one reviewer
+with no part in it, who had only the specification and the plan and worked cases through
+it with their own netlists and runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Bias with cascodes inside its loop. The plan's supply budget did not add up to the
+       first cut's -41.1 dB with the signs as written. The bias term had been taken as
+       n UT dI/I, which understates it for an input near moderate inversion, and the two
+       terms were not measured apart.
+     - medium
+     - Both terms were measured apart: the core alone on bench currents (-0.0027 at tt,
+       before the null) and with the bias cell (+0.0075). The new bias moves 1.9 to
+       2.7 %/V.
+     - ``supply_tracking`` at every corner with the bias cell, and the drawn core's own
+       row on bench currents.
+   * - B2, H3
+     - The hold cell is a pfet_01v8 input with an NMOS load from nbias, while the
+       specification's text describes an NMOS input with a PMOS load biased from VDD.
+     - low
+     - Kept and recorded: the specification's polarity holds a ground-referenced value
+       and gives 0 dB of supply tracking, and the PMOS-input cell is the floating-gate
+       memory's own ("A High-Resolution Nonvolatile Analog Memory Cell", section IV).
+     - This table and the datasheet's notes.
+   * - H1
+     - Hold cell with a finite-gain load and Cp. Without a cascode the load's gds moves
+       with the output level, so one Cp cannot hold the null over 0.34 to 1.76 V: a bare
+       L = 2 um load left +-0.0021 (-53.5 dB) at best, worst at 1.62 V and 70 C with the
+       output at 0.34 V, a pairing the five corners leave out.
+     - medium
+     - A self-cascode on nbias halves the spread, and Cp was centred over the output
+       levels as well as the corners, from the extracted core: -0.0021 to +0.0013.
+     - The level sweep above and ``make crossed`` (the core bench at 1.62 V and 70 C).
+   * - H2
+     - The Cp rule of the plan left out beta, the input's gate capacitance in the loop,
+       and would have left Cp about 1.8 fF short.
+     - low
+     - Cp was sized from the extracted figure without it rather than from the rule.
+     - The drawn core's row.
+
+The bias reviewer found the start-up sound with 1 us and 1 ms ramps, loads on every output
+and an all-zero start, and the cascode headroom at least 0.12 V over 200 samples at sf. The
+hold reviewer found the mismatch spread of the null small (5e-5 sigma over 30 samples) and
+the hold loop a single pole.
+
+Found on the way
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A target at the reset level (0.80 V at tt once the hold current fell). The reset's
+       release kicked vout below the target, and a stale synchroniser sample ended first
+       the coarse phase and then the fine phase before its current ran: the write ended
+       28 mV low.
+     - high
+     - Each phase acts on comp only from its fourth cycle, once the synchroniser holds a
+       sample taken after the comparator answered to the phase's own current.
+     - ``function`` at every corner (the 0.80 V write at tt).
+   * - W2
+     - The first write after power-up at ss and sf. vout starts at the rail, and the
+       buffer's fall and the comparator's recovery outlast a 3 us RESET, so DECIDE chose
+       to go down and the fine phase timed out.
+     - high
+     - RESET is 16 cycles (4 us).
+     - ``function`` at ss and sf (the pattern's first write).
+   * - W3
+     - Full-scale write of 40.0 us at ss. The step back landed 47 mV under the target
+       because of the comparator's and the buffer's lag, and the fine phase took 21.5 us.
+     - high
+     - The coarse-down source carries about half the coarse-up current (L = 10 um), so the
+       step back lands nearer, and STEP_BACK's timeout is 16 cycles.
+     - ``write_time`` at every corner.

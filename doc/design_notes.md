@@ -41,10 +41,9 @@ simulation with `signoff sim` at the corner named.
   now strapped only at their inner corners, which gives 9.0 fF to out and 1.35 fF to vss.
 - **The 1e12 ohm DC path of the AC bench failed at 70 C.** About 1 pA of leakage pushed out
   to 1.82 V. The bench uses a 1e10 ohm path and reads the gain at 100 Hz.
-- **Supply tracking loses about 10 dB with the bias cell.** The core alone reads -51 dB on
-  an ideal bias and -41 to -44 dB on the bias cell, because I_B moves by about 8% per volt
-  of VDD and shifts the input's Vsg. This was inferred from the two runs, not isolated.
-  The fix belongs in the bias (cascoded mirrors in the beta multiplier) and is open.
+- **Supply tracking lost about 10 dB with the bias cell.** The core alone read -51 dB on an
+  ideal bias and -41 to -44 dB on the bias cell, because I_B moved with VDD and shifted the
+  input's Vsg. The bias now has cascodes inside its loop (see Bias).
 
 ## Core layout
 
@@ -86,6 +85,18 @@ simulation with `signoff sim` at the corner named.
 - **Plain ngspice stops at ss on a Pclm check** in the bias cell's long pfet unless the run
   has signoff's `.spiceinit` (`ngbehavior=hsa`, `ng_nomodcheck`). Scratch runs copy it.
 
+- **Handover step of 7.6 mV sigma.** Over 30 samples at tt the offset moved by -16.6 to
+  +11.4 mV between 0.70 V on 1.98 V and 0.34 V on 1.62 V, from the NMOS load (5.5 mV sigma)
+  and the folding sources (5.4 mV), because the input gm at 0.34 V is a third of that at
+  0.70 V. A wider lvt pair, a larger pfet share, long folding sources and a low-gm/I load
+  bring it to 0.46 mV sigma (`buf_handover`, 30 samples, schematic).
+- **A long load cost the mirror pole.** A W = 2 um, L = 16 um NMOS load put 0.28 pF on the
+  mirror node, a pole near 2 MHz, and 32 degrees at ff. It is W = 1 um, L = 6 um.
+- **Rz below 1 + CL/Cc hid the GBW.** With a halved nulling replica a pole-zero doublet near
+  0.3 to 1 MHz gave 1.17 MHz of UGF at ss. xnull's L sets Rz times gm near 1 + CL/Cc.
+- **Cc of 1.15 pF slowed the fall.** Settling at ss took 2.88 us because Cc slews with the
+  load. Cc is about 0.85 pF with a smaller pfet tail.
+
 ## Bias
 
 - **I_B moved 12 to 18 %/V with VDD.** The xn2 bank's drain sits at VDD - Vsg, and its
@@ -123,6 +134,33 @@ simulation with `signoff sim` at the corner named.
 - **Lag is still 230 ns at tt** (190 to 306 ns over the corners) against the 100 ns budget,
   from a 30 ns first-stage node, a gain stage that slews on 0.15 to 0.2 uA, and about
   0.3 mV of overdrive needed ahead of it. Open.
+
+- **Offset spread of 4.3 mV sigma.** A split by device group (`cmp_offset`, which shifts each
+  device's threshold by 1 mV and servoes the trip point) gave folding sources 3.2 mV, second
+  stage 2.5 mV, input pair 1.0 mV and loads 1.0 mV over 30 samples at tt. Folding sources as
+  stacks of pbias units at 1.25 I_B a side, an 80 um2 pair and longer second-stage inputs
+  give 1.77 mV.
+- **A DC sweep took 78 s for 2001 points.** ngspice in its hsa mode runs gmin stepping at every
+  point. `cmp_offset` finds the trip with one servoed operating point.
+- **A cross-coupled first-stage load slowed a low fold current.** It lowers the differential
+  conductance of the fold node, so plain diodes are used there.
+
+## Sequencer
+
+- **A fine phase ended before its current ran.** With the reset level at the target (0.80 V at
+  tt once the hold current fell), the reset's release kicked vout below the target, the
+  comparator answered late, and a stale sample in the synchroniser ended the coarse-down and
+  then the fine phase. The 0.80 V write finished 28 mV low. Each phase now reads comp only
+  from its fourth cycle on.
+- **DECIDE read the comparator before the buffer had fallen.** The first write after power-up
+  starts with vout at the rail, and at ss and sf the buffer and the comparator's recovery took
+  longer than the 3 us of RESET, so the write went down and timed out in its fine phase.
+  RESET is 16 cycles (4 us).
+- **A step back that landed 47 mV low.** The comparator (about 340 ns after a large overdrive)
+  and the buffer (about 150 ns) let the coarse-down step back run on, and the fine phase took
+  21.5 us at ss, which brought the full-scale write to 40.0 us. The coarse-down source is
+  L = 10 um, about half the coarse-up current, and the fine phase takes 11 us at ss
+  (full-scale write 30.5 us, write bench, extracted core).
 
 ## System benches
 
