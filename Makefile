@@ -58,18 +58,18 @@ BUF_LOW   := buf_low --corner tt,ss,ff,sf,fs --at vdd=1.62
 
 # Each result file names the run that made it on its first line.
 define sweep
-	echo "# made by make sweeps: $(SIGNOFF) sim signoff/umatrim.toml $(1) --samples 0 (schematic)" > doc/results/$(2).txt
+	echo "# made by make sweeps: $(SIGNOFF) sim signoff/umatrim.toml $(1) --samples 0 ($(3))" > doc/results/$(2).txt
 	$(SIGNOFF) sim signoff/umatrim.toml $(1) --samples 0 2>&1 | tee -a doc/results/$(2).txt
 endef
 
-sweeps: rtl
+sweeps: rtl layout
 	mkdir -p doc/results
-	$(call sweep,$(RATES),rates)
-	$(call sweep,$(RESET),reset)
-	$(call sweep,$(COMPARE),comparator)
-	$(call sweep,$(CMP_SWEEP),cmp_sweep)
-	$(call sweep,$(BUF_SWEEP),buf_sweep)
-	$(call sweep,$(BUF_LOW),buf_low)
+	$(call sweep,$(RATES),rates,extracted core)
+	$(call sweep,$(RESET),reset,extracted core)
+	$(call sweep,$(COMPARE),comparator,schematic)
+	$(call sweep,$(CMP_SWEEP),cmp_sweep,schematic)
+	$(call sweep,$(BUF_SWEEP),buf_sweep,schematic)
+	$(call sweep,$(BUF_LOW),buf_low,schematic)
 
 # Each block's shortest bench at the crossings of process, supply, temperature and passives
 # that the locked corners leave out. Failures are recorded too.

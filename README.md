@@ -12,6 +12,12 @@ back, then finishes with a fine current from below, the coarse and fine program-
 scheme of "Reliability Characterization of Logic-Compatible NAND Flash Memory based Synapses
 with 3-bit per Cell Weights and 1 uA Current Steps" (Kim, Song, Kim, section II.B).
 
+The hold amplifier's self-cascoded load gives it a finite loop gain T, and a small capacitor
+Cp from the storage node to ground is sized so that Cp/Ci equals 1/T, the supply-rejection
+condition of the same paper's section IV. VDD minus the output then stays fixed as VDD moves.
+The core (hold cell, write source and the vrep replica) is drawn by `layout/umatrim_core.py`
+and every row that the specification states as extracted runs on its extracted netlist.
+
 ```
  vtarget ─────────────────────────────┐
                                ┌──────▼───────┐  comp = vout > vtarget

@@ -131,10 +131,12 @@ simulation with `signoff sim` at the corner named.
 - **Slow-ramp lag of 0.5 to 1 us.** High-impedance single-ended nodes integrate on a slow
   ramp. Each stage has a diode, own and cross-coupled load, and a pbias-ratioed gain stage
   that gave 2.5 mV of offset became a mirror stage.
-- **Lag is still 230 ns at tt** (190 to 306 ns over the corners) against the 100 ns budget,
-  from a 30 ns first-stage node, a gain stage that slews on 0.15 to 0.2 uA, and about
-  0.3 mV of overdrive needed ahead of it. Open.
-
+- **Lag is still 237 ns at tt** (199 to 314 ns over the corners, fine ramp) against the
+  100 ns budget, and it is open. The offset resize cut the fold current to about I_B/4 a
+  side, so a large overdrive now starves one fold branch and the coarse-ramp lag rose from
+  157 to 274 ns at tt. A retune with the first cut's folding ratio and cross-coupled loads
+  reached 262 ns at ss but with 2.32 mV of offset and 3.89 uA, and extra load units added
+  enough fold-node capacitance to be slower still. The sequencer takes the lag instead.
 - **Offset spread of 4.3 mV sigma.** A split by device group (`cmp_offset`, which shifts each
   device's threshold by 1 mV and servoes the trip point) gave folding sources 3.2 mV, second
   stage 2.5 mV, input pair 1.0 mV and loads 1.0 mV over 30 samples at tt. Folding sources as
