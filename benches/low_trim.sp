@@ -3,7 +3,7 @@ Umatrim low trim after a supply fall: 0.70 V written at 1.98 V, VDD then falls t
 
 * SUPPLY
 * The row runs this at 1.98 V, and the supply then falls to the bottom of the range.
-Vsupply vdd 0 pwl(0 {vdd} 50u {vdd} 60u 1.62 80u 1.62)
+Vsupply vdd 0 pwl(0 {vdd} 38u {vdd} 48u 1.62 62u 1.62)
 
 * WRITE REQUEST
 Vwrite write_source 0 pwl(0 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0)
@@ -13,7 +13,7 @@ Rtarget target_source vtarget 10k
 
 .control
 save vdd vout vtarget write done error busy xip.comp seq_reset seq_coarse seq_up seq_down
-tran 20n 80u 0 50n
+tran 20n 62u 0 50n
 let comp = v(xip.comp)
 set wr_singlescale
 set wr_vecnames

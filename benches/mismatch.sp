@@ -12,7 +12,7 @@ Rtarget target_source vtarget 10k
 
 .control
 save vdd vout vtarget write done error busy xip.comp seq_reset seq_coarse seq_up seq_down
-tran 20n 50u 0 50n
+tran 20n 38u 0 50n
 let comp = v(xip.comp)
 set wr_singlescale
 set wr_vecnames

@@ -90,24 +90,26 @@ First review
 Results of the first review's runs
 ----------------------------------
 
-All are schematic figures from ``make sweeps`` (``doc/results``) and the full
-``signoff run signoff/umatrim.toml``.
+These are the latest runs of the design as it now stands: ``make sweeps`` (``doc/results``,
+extracted core in ``rates`` and ``reset``, schematic elsewhere) and ``.ci/run`` on a fresh
+clone of commit d10210a. The first cut's figures are in the history of those files.
 
-- R1: each of the four write currents gives dV/dt within 0.5% of I/Ci at ss, sf and ff
-  (ratios 0.995 to 1.002). Reset reaches \|out - fg\| below 1 mV within 0.11 to 0.44 us
-  from fg = 0 V and from fg = VDD at every corner, against the 3 us of RESET.
-- R2: over a common mode of 0.45 to 1.45 V at ss, sf and tt the comparator's pair keeps
-  Vds of at least 0.44 V, its gain stays at or above 105.7 dB, and its trip moves by at
-  most 0.004 mV over 0.7 to 1.4 V. The buffer follows within 0.14 mV over the same range,
-  with at least 0.41 V on its pair. The buffer's phase margin at 1.4 V is at least 77
-  degrees on every corner.
+- R1: each of the four write currents gives dV/dt within 2% of I/Ci at ss, sf and ff
+  (ratios 0.983 to 0.993). Reset reaches \|out - fg\| below 1 mV within 0.13 to
+  0.66 us from fg = 0 V and from fg = VDD at every corner, against the 4 us of RESET.
+- R2: over a common mode of 0.45 to 1.45 V at ss and sf the comparator's pair keeps Vds
+  of at least 0.52 V, its gain stays at or above 105.7 dB, and its trip moves by at most
+  0.004 mV over 0.7 to 1.4 V. The same sweep at tt did not finish within its 30 minutes
+  (``doc/results/cmp_sweep.txt``), so tt is not covered by it. The buffer follows within
+  0.08 mV over the same range at ss, sf and tt, with at least 0.40 V on its pair. The
+  buffer's phase margin at 1.4 V is at least 69.7 degrees on every corner.
 - R4 and R9: the write bench's log gives, for every write at every corner, vout at the trip
-  (0.62 to 0.70 mV above the target) and 5 us after done (0.95 to 1.28 mV above), and the
-  time in RESET, coarse up, coarse down and FINE. The longest write is 32.5 us at ss, where
-  FINE takes 15 us of its 20 us timeout.
-- Comparator lag on a fine ramp is 190 to 306 ns over the corners (``comparator`` bench),
+  (0.56 to 0.82 mV above the target) and 5 us after done (1.13 to 1.52 mV above), and the
+  time in RESET, coarse up, coarse down and FINE. The longest write is 30.5 us at ss, where
+  FINE takes 11.3 us of its 20 us timeout.
+- Comparator lag on a fine ramp is 199 to 314 ns over the corners (``comparator`` bench),
   against the 100 ns of the budget. The write error still meets its row because the lag
-  is of one sign, but the budget's margin is gone.
+  is of one sign.
 
 Second review
 -------------
@@ -245,16 +247,37 @@ runs were made on a checkout of it with only the named bench or setting added.
 Results of the first cut's review
 ---------------------------------
 
-- T3: the comparator's fine-ramp lag stays near 240 ns at tt after the offset resize, so the
-  trip lies 0.59 to 0.80 mV past the target over the corners. The write bench prints each
-  write's error as two terms, the trip (comparator offset and lag on the fine ramp) and the
-  step after it (pedestal, the hold's recovery and the buffer's settling). On the extracted
-  core the step after the trip is 0.43 to 0.80 mV. The lag stays listed in
-  ``signoff/pending`` against the plan's 100 ns.
-- T5: the drawn core alone with bench bias currents reads -56.0 to -62.5 dB over the five
-  corners (``core`` bench, extracted), and -56.8 dB worst over 30 samples at tt. A level
-  sweep of the same core at 1.62 V and 70 C with the output near 0.34 V, and at 1.98 V and
-  0 C with it near 1.76 V, gives -0.0021 to +0.0013 (-53.7 dB worst).
+The figures are from ``.ci/run`` on a fresh clone of commit d10210a, except the level sweep
+under T5, which was run with a variant of the ``core`` bench that sets the output by a
+coarse write and is not kept.
+
+- T1: write-error sigma of 1.65 mV over 30 samples at tt, from -1.66 to +5.47 mV, on the
+  extracted core.
+- T2: the row ``low_trim_tracking`` reads -46.6 dB in its worst of 30 samples at tt.
+- T3: the comparator's fine-ramp lag stays near 240 ns at tt after the offset resize, so
+  the trip lies 0.56 to 0.82 mV past the target over the corners. The write bench prints
+  each write's error as two terms, the trip (comparator offset and lag on the fine ramp)
+  and the step after it (pedestal, the hold's recovery and the buffer's settling). On the
+  extracted core the step after the trip is 0.44 to 0.82 mV, and the write error 1.13 to
+  1.52 mV. The lag stays listed in ``signoff/pending`` against the plan's 100 ns.
+- T5: the whole circuit tracks at -64.3 to -70.8 dB over the five corners on the extracted
+  core with the bias cell. The drawn core alone with bench bias currents reads -56.0 to
+  -62.5 dB over the five corners (``core`` bench, extracted), and -56.8 dB worst over 30
+  samples at tt. A level sweep of the same core at 1.62 V and 70 C with the output near
+  0.34 V, and at 1.98 V and 0 C with it near 1.76 V, gives -0.0021 to +0.0013 (-53.7 dB
+  worst).
+- T6: 11.8 uA of analog current while writing at tt (9.9 uA at ss, 14.9 uA at ff).
+
+Crossed corners
+---------------
+
+``make crossed`` ran each block's shortest bench at six crossings that the locked corners
+leave out (ss at 1.98 V and 0 C, ff at 1.62 V and 70 C, sf at 1.98 V and 70 C, fs at 1.62 V
+and 0 C, ss with res and cap low, ff with res and cap high), with the core extracted. Nothing
+failed (``doc/results/crossed.txt``). The thinnest figures were the buffer's phase margin,
+56.6 degrees at sf, 1.98 V and 70 C against the row's 55, and the comparator's coarse-ramp
+lag, 355 ns at ss, 1.98 V and 0 C. The drawn core tracks at -55.5 to -60.7 dB there, and the
+bias settles within 1.60 us of a 1 us ramp.
 
 Reviews of changed plans
 ------------------------

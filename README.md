@@ -32,35 +32,48 @@ and every row that the specification states as extracted runs on its extracted n
 
 ## Results
 
-Every figure below is from schematic simulation in ngspice with the kit's models, made by
-`signoff run signoff/umatrim.toml` in CI's script on a fresh clone (the corners tt, ss, ff,
-sf and fs, 30 mismatch samples at tt). Nothing is extracted yet, because the core is not drawn.
-"Worst" is the worst corner, and the corner is named.
+Every figure below comes from `.ci/run` on a fresh clone of commit d10210a, which ran
+`signoff run` on both configurations at the corners tt, ss, ff, sf and fs (30 mismatch samples
+at tt where a row asks for them). In `signoff/umatrim.toml` the core is its extracted netlist
+(capacitance only) and the bias, comparator, buffer and kit gates are schematics with
+estimated wire loads, so the source column says "extracted core". `signoff/umatrim_core.toml`
+simulates the drawn core alone on bench bias currents. "Worst" is the worst corner.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| Pattern writes that fail (9 writes, 0.70 to 1.40 V and back to 0.70 V) | 0 | 0 | every corner | schematic |
-| Systematic write error over 0.7 to 1.4 V | at most 2 mV | 1.28 mV | sf | schematic |
-| Write-error sigma, 30 fixed-seed samples | at most 3 mV | 4.5 mV, **not met** | tt | schematic |
-| Full-scale write from reset | at most 40 us | 32.5 us | ss | schematic |
-| Droop over 100 us at 70 C | at most 2 mV | 0.56 mV | ff | schematic |
-| Change in VDD minus the output per change in VDD | at most -40 dB | -41.1 dB | sf | schematic |
-| Supply current while writing | at most 20 uA | 16.2 uA of simulated devices; the sequencer's share is **not measured yet** | tt | schematic |
-| Buffer phase margin into 5 pF and the comparator | at least 55 deg | 74.9 deg | ff | schematic |
-| Hold-cell loop phase margin | at least 45 deg | 77.2 deg | ss | schematic |
-| Bias settling after the supply ramp | at most 10 us | 0.55 us | sf, 1 us ramp | schematic |
-| Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 14.5 uV, an estimate from .noise | tt | schematic |
+| Pattern writes that fail (9 writes, 0.70 to 1.40 V and back to 0.70 V) | 0 | 0 | every corner | extracted core |
+| Systematic write error over 0.7 to 1.4 V | at most 2 mV | 1.52 mV | sf | extracted core |
+| Write-error sigma, 30 fixed-seed samples | at most 3 mV | 1.65 mV | tt | extracted core |
+| Full-scale write from reset | at most 40 us | 30.5 us | ss | extracted core |
+| Droop over 100 us at 70 C | at most 2 mV | 0.068 mV | ff | extracted core |
+| Change in VDD minus the output per change in VDD | at most -40 dB | -64.3 dB | ss | extracted core |
+| The same, drawn core alone | at most -40 dB | -56.0 dB | fs | extracted |
+| The same, drawn core alone, 30 samples (own row) | at most -40 dB | -56.8 dB | tt | extracted |
+| Low trim after a supply fall, 30 samples (own row) | at most -40 dB | -46.6 dB | tt | extracted core |
+| Net coupling of up and up_b onto fg (own row) | within 0.3 fF | +0.032 fF | every corner | extracted |
+| Net coupling of down and down_b onto fg (own row) | within 0.3 fF | -0.022 fF | every corner | extracted |
+| Supply current while writing | at most 20 uA | 11.8 uA of analog devices; the sequencer's share is **not measured yet** | tt | extracted core |
+| Buffer phase margin into 5 pF and the comparator | at least 55 deg | 61.3 deg | ff | schematic |
+| Hold-cell loop phase margin | at least 45 deg | 77.3 deg | sf | extracted core |
+| Bias settling after the supply ramp | at most 10 us | 1.50 us | ff, 1 us ramp | schematic, loaded by the blocks |
+| Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 5.2 uV, an estimate from .noise | tt | extracted core |
 | Model agreement, droop over 1 ms (stretch), sequencer bench, reset test, flow | | **not built yet** | | |
 
-The write error is positive at every corner (0.95 to 1.28 mV). The comparator trips about
-0.6 mV late on the fine ramp, and the hold's recovery and the buffer's lag add about 0.4 mV
-after the trip. The write bench prints vout at each trip and 5 us after done, and each
-phase's duration, in its run log.
+The drawn core passes DRC in KLayout and in Magic with no error and matches its schematic in
+LVS. It measures 36.5 um by 68.2 um (2490 um2), of which Ci takes about 33 um by 33 um.
+
+![Core layout](doc/umatrim_core_layout.png)
+
+The write error is positive at every corner (1.13 to 1.52 mV). The write bench prints each
+write's error as two terms: the trip lies 0.56 to 0.82 mV past the target (the comparator's
+lag on the fine ramp), and the step after the trip adds 0.44 to 0.82 mV (the hold's recovery,
+the pedestal and the buffer's settling). The analog current while writing is 9.9 uA at ss and
+14.9 uA at ff.
 
 ![Write pattern at tt](doc/write_tt.png)
 
-The plot is drawn by `doc/plot_write.py` (matplotlib 3.10.8) from the tt record of the
-same run.
+The plot is drawn by `doc/plot_write.py` (matplotlib 3.10.8) from the tt record of the same
+run, and the layout picture by `make layout-png` (`layout/plot_layout.py`) from the GDS.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -78,39 +91,39 @@ everything that failed stands in `signoff/pending`.
 | Command | Does |
 |---|---|
 | `make demo` | writes the pattern at tt and prints each target, its read-back and its phase times |
+| `make layout` | draws the core with `layout/umatrim_core.py` into `build/gds/umatrim_core.gds` |
+| `make layout-png` | redraws `doc/umatrim_core_layout.png` from that GDS |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make sweeps` | the design-review runs (write-source rates, reset, comparator and buffer common-mode sweeps), printed to `doc/results` |
+| `make crossed` | each block's shortest bench at the crossed corners of `sweeps/crossed.toml`, printed to `doc/results/crossed.txt` |
 | `make times` | one timed run of each row bench at tt, printed to `doc/results/times.txt` |
 
-The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11 with numpy
-and pytest, and `signoff`. `.ci/run` installs the Python packages and runs `make test`.
+The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic, Netgen and KLayout
+0.30 with its Python module (`$PYTHON_EXE`), Python 3.11 with numpy and pytest, and `signoff`.
+`.ci/run` installs the Python packages, builds the sequencer and the layout, and runs
+`make test`.
 
 ## Layout of the sources
 
 | Path | Contents |
 |---|---|
+| `layout/` | the core's layout script and the script that draws its picture |
 | `spice/` | one block a file: `bias`, `hold_cell`, `write_source`, `umatrim_core`, `comparator`, `buffer`, and the analog top `umatrim` with the write-control and pin kit gates |
 | `rtl/umatrim_seq.sv` | the write sequencer, run inside ngspice by d_cosim |
 | `benches/` | plain ngspice decks, one a bench |
 | `measure/` | the post-processors that turn the system benches' records into figures |
-| `tests/` | unit tests of the measurements |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `tests/` | unit tests of the measurements, and the planted faults in `tests/faults` |
+| `signoff/` | the locked limits, the two configurations and the pending list |
+| `sweeps/` | the configuration of the crossed corners, which CI does not run |
 | `doc/` | design review, design notes and the design-review results |
 
 ## CI time
 
-`.ci/run` on a fresh clone took 18 minutes on 8 cores with nothing else running (the spec
-check 1074 s), and 30 minutes when the design-review sweeps shared the machine. One run of each row bench at tt, alone on the
-machine (`make times`, `doc/results/times.txt`), gives the cost of the spec check:
-
-| Bench | Runs | Seconds a run at tt | Minutes in all |
-|---|---|---|---|
-| write | 5 corners | 268 | 22 |
-| mismatch | 30 samples at tt | 34 | 17 |
-| droop | 5 corners at 70 C | 197 | 16 |
-| supply | 5 corners | 148 | 12 |
-| buffer, hold, startup, noise | 21 | 2 to 4 | 1 |
-
-That is about 70 CPU-minutes, taking the tt times for every corner (the ss writes run
-longer). Runs in parallel slow one another: in a full run with `-j 6` the write bench took
-14.5 minutes a corner rather than 4.5, so the 8-core time is well above 70/8 minutes.
+`.ci/run` on a fresh clone of commit d10210a took 39.5 minutes on 8 cores (`make test`
+2363 s, 237 CPU-minutes), while `make sweeps` ran beside it for its first 25 minutes. The
+spec check of `signoff/umatrim.toml` took 2230 s of that and the drawn core's configuration
+under a minute. The cost sits in the whole-circuit benches on the extracted core: the write
+pattern at five corners, 30 mismatch writes, 30 low-trim writes and falls, and the droop and
+supply benches at five corners. On a 2-core machine this is roughly two hours, over CI's
+limit there. `doc/results/times.txt` holds one timed run of each row bench at tt from the
+first cut, on the schematic, and has not been redone.

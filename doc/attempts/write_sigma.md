@@ -30,7 +30,7 @@ because the buffer's and the hold amplifier's offsets lie inside the write loop.
 - Run: `cmp_offset` under 30 samples at tt (schematic): 1.77 mV sigma, -4.0 to +2.9 mV, with
   the second stage 1.27 mV, pair 0.78 mV, folding sources 0.54 mV and loads 0.52 mV. Then
   the mismatch bench in `signoff run signoff/umatrim.toml`, 30 samples at tt, with the core
-  extracted: SIGMA_MC.
+  extracted: 1.65 mV sigma, mean +1.44 mV, samples from -1.66 to +5.47 mV.
 - Reading: the row is met. The comparator's lag after a large overdrive grew with the lower
   fold current (coarse-ramp lag 274 ns at tt against 157 ns before), which the sequencer
   absorbs with a halved coarse-down current. A further resize for lag found no sizing that
