@@ -62,9 +62,11 @@ First review
        value, so a dead bias passes.
      - medium
      - ``settle_us`` is the last entry into a fixed band of 0.3 to 0.9 uA, less the
-       ramp's end, clamped at 0. A current that ends outside the band fails the run.
+       ramp's end, clamped at 0. A current that ends outside the band prints the record's
+       length after the ramp, a lower bound that fails the row.
      - ``tests/test_measure.py`` (early settling gives 0, a late kick gives its delay,
-       no entry fails). The planted missing start-up device is not built yet (pending).
+       no entry fails the row), and the planted fault ``bias_no_startup``, which removes
+       the start-up device and fails ``bias_startup`` at every corner.
    * - R7
      - Droop and supply benches after a failed write read a railed output as perfect.
      - medium
@@ -92,7 +94,7 @@ Results of the first review's runs
 
 These are the latest runs of the design as it now stands: ``make sweeps`` (``doc/results``,
 extracted core in ``rates`` and ``reset``, schematic elsewhere) and ``.ci/run`` on a fresh
-clone of commit d10210a. The first cut's figures are in the history of those files.
+clone of commit 51266b3. The first cut's figures are in the history of those files.
 
 - R1: each of the four write currents gives dV/dt within 2% of I/Ci at ss, sf and ff
   (ratios 0.983 to 0.993). Reset reaches \|out - fg\| below 1 mV within 0.13 to
@@ -135,10 +137,9 @@ Second review
        0.34 V, below the NMOS input pair's range.
      - high
      - The buffer has a pfet_01v8 input pair for low inputs beside the nfet_01v8_lvt
-       pair. The hold cell's output at 0.34 V and a system bench of the supply fall
-       are still open.
-     - ``buf_low`` at every corner with VDD = 1.62 V in ``make sweeps``. The system
-       bench is pending (``low_trim_tracking``).
+       pair, sized so that the offset step where the pairs hand over is small (T2).
+     - ``buf_low`` at every corner with VDD = 1.62 V in ``make sweeps``, and the system
+       bench ``low_trim`` with its row ``low_trim_tracking``.
    * - S3
      - Refresh after a supply change with a ground-referenced vtarget ends in a
        timeout with a corrupted output.
@@ -158,9 +159,9 @@ Second review
      - Write error, droop and supply tracking pass on the schematic while the drawn
        fg wiring brings Cpg above budget.
      - high
-     - Not built yet. The core gets an analog configuration with DRC and LVS, and the
+     - The core is drawn and has its own analog configuration with DRC and LVS, and the
        write, droop and supply benches take its extracted netlist.
-     - Pending (``umatrim_core-layout``).
+     - ``signoff/umatrim_core.toml`` and every system row of ``signoff/umatrim.toml``.
 
 Review of the first cut
 -----------------------
@@ -247,7 +248,7 @@ runs were made on a checkout of it with only the named bench or setting added.
 Results of the first cut's review
 ---------------------------------
 
-The figures are from ``.ci/run`` on a fresh clone of commit d10210a, except the level sweep
+The figures are from ``.ci/run`` on a fresh clone of commit 51266b3, except the level sweep
 under T5, which was run with a variant of the ``core`` bench that sets the output by a
 coarse write and is not kept.
 

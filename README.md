@@ -32,7 +32,7 @@ and every row that the specification states as extracted runs on its extracted n
 
 ## Results
 
-Every figure below comes from `.ci/run` on a fresh clone of commit d10210a, which ran
+Every figure below comes from `.ci/run` on a fresh clone of commit 51266b3, which ran
 `signoff run` on both configurations at the corners tt, ss, ff, sf and fs (30 mismatch samples
 at tt where a row asks for them). In `signoff/umatrim.toml` the core is its extracted netlist
 (capacitance only) and the bias, comparator, buffer and kit gates are schematics with
@@ -119,11 +119,11 @@ The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic, Netg
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit d10210a took 39.5 minutes on 8 cores (`make test`
-2363 s, 237 CPU-minutes), while `make sweeps` ran beside it for its first 25 minutes. The
-spec check of `signoff/umatrim.toml` took 2230 s of that and the drawn core's configuration
-under a minute. The cost sits in the whole-circuit benches on the extracted core: the write
-pattern at five corners, 30 mismatch writes, 30 low-trim writes and falls, and the droop and
-supply benches at five corners. On a 2-core machine this is roughly two hours, over CI's
-limit there. `doc/results/times.txt` holds one timed run of each row bench at tt from the
-first cut, on the schematic, and has not been redone.
+`.ci/run` on a fresh clone of commit 51266b3 took 27.2 minutes on 8 cores with nothing else
+running (`make test` 1628 s, 203 CPU-minutes). The spec check of `signoff/umatrim.toml` took
+1530 s of that, its planted fault 73 s, and the drawn core's configuration under a minute.
+The cost sits in the whole-circuit benches on the extracted core: the write pattern at five
+corners, 30 mismatch writes, 30 low-trim writes and falls, and the droop and supply benches
+at five corners. On a 2-core machine that is over 100 minutes, close to CI's limit there.
+`doc/results/times.txt` holds one timed run of each row bench at tt from the first cut, on
+the schematic, and has not been redone.
