@@ -6,7 +6,7 @@ xin out fg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=
 * that VDD - out stays fixed as VDD moves. A true cascode left -Cpg/Ci alone, which no Cp
 * to ground can null, and a bare L = 2 load moved T twice as far over the output range.
 xcas out nbias load vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ self-cascode on nbias, about 2.6 I_B through the pair
-xload load nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bottom of the self-cascode, in triode
+xload load nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bottom of the self-cascode
 
 * STORAGE CAPACITOR
 xci1 fg out sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 $ 0.5 pF unit, four make Ci = 2 pF
@@ -15,7 +15,7 @@ xci3 fg out sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 $ unit
 xci4 fg out sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 $ unit
 
 * SUPPLY NULLING
-* Cp sets Cpg/Ci equal to 1/T at the middle of the output range, from the extracted core without
+* Cp sets (Cp + Cpg)/Ci equal to 1/T at the middle of the output range, from the extracted core without
 * it (+0.0004 to +0.0012 at the locked corners) and the bias cell's own supply term (about +0.001).
 xcp fg vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ about 3.3 fF, top plate on fg
 
