@@ -3,6 +3,7 @@ CONFIGS   := $(wildcard signoff/*.toml)
 LIMITS    := $(wildcard signoff/*.limits.toml)
 CONFIGS   := $(filter-out $(LIMITS),$(CONFIGS))
 SEQUENCER := build/seq/umatrim_seq.vvp
+REFRESHER := build/seq/umatrim_seq_refresh.vvp
 LAYOUT    := build/gds/umatrim_core.gds
 
 .PHONY: all rtl layout layout-png test pytest signoff demo sweeps crossed times clean
@@ -10,11 +11,16 @@ LAYOUT    := build/gds/umatrim_core.gds
 all: rtl layout
 
 # LOGIC
-rtl: $(SEQUENCER)
+rtl: $(SEQUENCER) $(REFRESHER)
 
 $(SEQUENCER): rtl/umatrim_seq.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+# The refresh bench's build refreshes every 160 cycles, so that its run stays short.
+$(REFRESHER): rtl/umatrim_seq.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -P umatrim_seq.REFRESH_CYCLES=160 -o $@ $<
 
 # LAYOUT
 # PYTHON_EXE is the machine's Python with the klayout module.

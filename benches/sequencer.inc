@@ -1,7 +1,7 @@
-* Sequencer RTL in Icarus, between bridges into the kit pin buffers
+* Sequencer RTL in Icarus, between bridges into the kit pin buffers. The deck gives the
+* d_cosim model seq_rtl, which names the build of the RTL.
 .model seq_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model seq_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/umatrim_seq.vvp"]
 Aseq_in [seq_clk seq_rst_n seq_write seq_refresh_en seq_comp]
 + [d_clk d_rst_n d_write d_refresh_en d_comp] seq_in
 Aseq [d_clk d_rst_n d_write d_refresh_en d_comp]

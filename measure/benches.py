@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.waveform import RecordError, crossings, load, mean_over
-from measure.writes import LOGIC_COLUMNS, READ_DELAY, describe, find_writes
+from measure.waveform import RecordError, crossings, load, mean_over, value_at
+from measure.writes import LOGIC_COLUMNS, READ_DELAY, describe, logic_level, find_writes
 
 SEQUENCER_CURRENT = Path("build/flow/sequencer_current.txt")
 HOLD_TIME = 100e-6        # droop interval after the read-back
@@ -161,6 +161,59 @@ def low_trim_figures(record):
     return lines, figures
 
 
+def refresh_figures(record):
+    """A write, a supply step and the timer's refresh: its error and whether it reset."""
+    time, vout, vtarget = record["time"], record["vout"], record["vtarget"]
+    writes, lines, figures = _writes(record)
+    if len(writes) != 1:
+        raise RecordError(f"expected one write, found {len(writes)}")
+    write = writes[0]
+    if not write.ok:
+        lines.append("refresh not measured: the write failed")
+        return lines, figures
+
+    vdd = record["vdd"]
+    after = time > write.done
+    step = time[after][np.argmax(np.abs(vdd[after] - vdd[after][0]) > 1e-3)]
+    if not np.any(np.abs(vdd[after] - vdd[after][0]) > 50e-3):
+        lines.append("refresh not measured: the supply does not step after the write")
+        return lines, figures
+    if write.done + READ_DELAY > step:
+        lines.append("refresh not measured: the supply steps before the write is read back")
+        return lines, figures
+
+    busy = logic_level(record, "busy")
+    starts = crossings(time, busy, 0.5, rising=True)
+    starts = starts[starts > step]
+    if len(starts) == 0:
+        lines.append("refresh not measured: no refresh started after the supply step")
+        return lines, figures
+    stops = crossings(time, busy, 0.5, rising=False)
+    stops = stops[stops > starts[0]]
+    if len(stops) == 0 or stops[0] + READ_DELAY > time[-1]:
+        lines.append("refresh not measured: the refresh did not end in time to be read back")
+        return lines, figures
+    start, stop = starts[0], stops[0]
+
+    reset = logic_level(record, "seq_reset")
+    reset_entered = bool(np.any(reset[time > write.done] > 0.5))
+    errored = bool(np.any(logic_level(record, "error")[time > write.done] > 0.5))
+    done_after = value_at(time, logic_level(record, "done"), stop + READ_DELAY) > 0.5
+    target = value_at(time, vtarget, stop)
+    error = value_at(time, vout, stop + READ_DELAY) - target
+    lines.append(f"supply step at {step * 1e6:.2f} us, refresh from {start * 1e6:.2f} to "
+                 f"{stop * 1e6:.2f} us, error {error * 1e3:+.3f} mV"
+                 f"{', RESET entered' if reset_entered else ''}{', error set' if errored else ''}"
+                 f"{'' if done_after else ', done low after it'}")
+    if errored or not done_after:
+        lines.append("refresh error not printed: the refresh did not end in done")
+    else:
+        figures["error_mv"] = abs(error) * 1e3
+    figures["reset_entered"] = float(reset_entered)
+    figures["refresh_us"] = (stop - start) * 1e6
+    return lines, figures
+
+
 def startup_figures(record, ramp_end, band):
     """Bias start-up: last entry into a fixed current band, less the ramp's end."""
     time, current = record["time"], record["ibias"]
@@ -187,6 +240,7 @@ COLUMNS = {
     "droop": LOGIC_COLUMNS,
     "supply": LOGIC_COLUMNS,
     "low_trim": LOGIC_COLUMNS,
+    "refresh": LOGIC_COLUMNS,
     "startup": ["ibias"],
 }
 
@@ -203,5 +257,6 @@ def run(bench, folder, ramp_us=None, band=(0.3e-6, 0.9e-6)):
     else:
         lines, figures = {"mismatch": mismatch_figures, "droop": droop_figures,
                           "supply": supply_figures,
-                          "low_trim": low_trim_figures}[bench](record)
+                          "low_trim": low_trim_figures,
+                          "refresh": refresh_figures}[bench](record)
     _report(lines, figures)

@@ -38,7 +38,7 @@ class Write:
                 and abs(self.error) <= TOLERANCE)
 
 
-def _logic(record, name):
+def logic_level(record, name):
     """A logic node as 0 or 1 against half the supply."""
     return (record[name] > 0.5 * record["vdd"]).astype(float)
 
@@ -46,20 +46,23 @@ def _logic(record, name):
 def find_writes(record):
     """Split a record at each write request and measure every write."""
     time = record["time"]
-    starts = crossings(time, _logic(record, "write"), 0.5)
+    starts = crossings(time, logic_level(record, "write"), 0.5)
     if len(starts) == 0:
         raise RecordError("the record holds no write request")
     ends = [*starts[1:], time[-1]]
 
-    done_edges = crossings(time, _logic(record, "done"), 0.5)
-    error_edges = crossings(time, _logic(record, "error"), 0.5)
-    comp_edges = crossings(time, _logic(record, "comp"), 0.5)
+    done_edges = crossings(time, logic_level(record, "done"), 0.5)
+    error_edges = crossings(time, logic_level(record, "error"), 0.5)
+    comp_edges = crossings(time, logic_level(record, "comp"), 0.5)
 
     writes = []
     for start, end in zip(starts, ends):
         write = Write(start=start, end=end, target=math.nan)
         done = done_edges[(done_edges > start) & (done_edges < end)]
-        write.errored = bool(np.any((error_edges > start) & (error_edges < end)))
+        # A write is judged up to its read-back, so an error raised later by a refresh
+        # belongs to that refresh.
+        judged = min(end, float(done[0]) + READ_DELAY) if len(done) else end
+        write.errored = bool(np.any((error_edges > start) & (error_edges < judged)))
         # The target source may still be settling at the request, so it is read at done.
         write.target = value_at(time, record["vtarget"], float(done[0]) if len(done) else start)
         if len(done):
@@ -77,10 +80,10 @@ def find_writes(record):
 def _phases(record, start, stop):
     """Time in each sequencer phase between a request and its done."""
     time = record["time"]
-    reset = _logic(record, "seq_reset")
-    coarse = _logic(record, "seq_coarse")
-    up = _logic(record, "seq_up")
-    down = _logic(record, "seq_down")
+    reset = logic_level(record, "seq_reset")
+    coarse = logic_level(record, "seq_coarse")
+    up = logic_level(record, "seq_up")
+    down = logic_level(record, "seq_down")
     return {
         "reset": high_time(time, reset, 0.5, start, stop),
         "coarse_up": high_time(time, coarse * up, 0.5, start, stop),

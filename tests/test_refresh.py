@@ -1,0 +1,67 @@
+import numpy as np
+import pytest
+
+from measure import benches
+from measure.writes import LOGIC_COLUMNS
+
+VDD = 1.8
+STEP = 10e-9
+
+
+def refresh_record(after=1.0012, step_at=20e-6, reset_in_refresh=False, error_in_refresh=False,
+                   refresh=(30e-6, 45e-6), end=60e-6):
+    """One 1.00 V write done at 10 us, a supply step, and one refresh."""
+    time = np.arange(0, end, STEP)
+    record = {name: np.zeros_like(time) for name in LOGIC_COLUMNS}
+    record["time"] = time
+    record["vdd"] = np.where(time < step_at, VDD, VDD + 0.1)
+    record["vtarget"][:] = 1.0
+    record["write"][(time >= 2e-6) & (time < 3e-6)] = VDD
+    record["seq_reset"][(time >= 2e-6) & (time < 6e-6)] = VDD
+    record["busy"][(time >= 2e-6) & (time < 10e-6)] = VDD
+    record["done"][time >= 10e-6] = VDD
+    record["vout"] = np.where(time < 10e-6, 0.6, 1.0005)
+    record["vout"][time >= step_at] = 1.1
+    start, stop = refresh
+    record["busy"][(time >= start) & (time < stop)] = VDD
+    record["vout"][time >= stop] = after
+    if reset_in_refresh:
+        record["seq_reset"][(time >= start) & (time < start + 4e-6)] = VDD
+    if error_in_refresh:
+        record["error"][time >= stop] = VDD
+        record["done"][time >= stop] = 0
+    return record
+
+
+def test_refresh_known_answer():
+    _, figures = benches.refresh_figures(refresh_record())
+    assert figures["error_mv"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["reset_entered"] == 0
+    assert figures["refresh_us"] == pytest.approx(15.0, abs=0.02)
+
+
+def test_refresh_error_is_a_magnitude_either_sign():
+    for after, expected in ((1.0012, 1.2), (0.9985, 1.5)):
+        _, figures = benches.refresh_figures(refresh_record(after=after))
+        assert figures["error_mv"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_refresh_through_reset_is_counted():
+    _, figures = benches.refresh_figures(refresh_record(reset_in_refresh=True))
+    assert figures["reset_entered"] == 1
+
+
+def test_refresh_ending_in_error_gives_no_error_figure():
+    lines, figures = benches.refresh_figures(refresh_record(error_in_refresh=True))
+    assert "error_mv" not in figures
+    assert any("did not end in done" in line for line in lines)
+
+
+def test_refresh_needs_a_step_a_refresh_and_a_read_back():
+    _, figures = benches.refresh_figures(refresh_record(step_at=1.0))
+    assert "error_mv" not in figures
+    _, figures = benches.refresh_figures(refresh_record(refresh=(30e-6, 57e-6)))
+    assert "error_mv" not in figures
+    # A supply step ahead of the read-back would measure the write against a moved supply.
+    _, figures = benches.refresh_figures(refresh_record(step_at=12e-6))
+    assert "error_mv" not in figures
