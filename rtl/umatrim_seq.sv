@@ -51,7 +51,9 @@ module umatrim_seq #(
   // REQUEST LATCH
   // The write pin clocks pending high, so a strobe shorter than a clock period is kept, and
   // pending clears once the synchroniser holds it. A strobe that rises while it clears joins
-  // the request before it, so strobes up to about four cycles apart are taken as one.
+  // the request before it, so strobes up to about four cycles apart are taken as one. The
+  // synchroniser also samples the pin's level, because a strobe that rose during reset
+  // left no edge to clock pending.
   logic       pending;
   logic       pending_clear_n;
   logic [2:0] pending_sync;
@@ -79,7 +81,7 @@ module umatrim_seq #(
     end else begin
       comp_sync    <= {comp_sync[0], comp};
       refresh_sync <= {refresh_sync[0], refresh_en};
-      pending_sync <= {pending_sync[1:0], pending};
+      pending_sync <= {pending_sync[1:0], pending | write};
     end
   end
 
