@@ -5,7 +5,7 @@ CONFIGS   := $(filter-out $(LIMITS),$(CONFIGS))
 SEQUENCER := build/seq/umatrim_seq.vvp
 LAYOUT    := build/gds/umatrim_core.gds
 
-.PHONY: all rtl layout layout-png test pytest signoff demo sweeps crossed times clean
+.PHONY: all rtl logic layout layout-png test pytest signoff demo sweeps crossed times clean
 
 all: rtl layout
 
@@ -15,6 +15,10 @@ rtl: $(SEQUENCER)
 $(SEQUENCER): rtl/umatrim_seq.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+# The sequencer's testbench and reset test, with their logs in build/logic.
+logic:
+	SIGNOFF_DIR=build/logic sh tb/run.sh
 
 # LAYOUT
 # PYTHON_EXE is the machine's Python with the klayout module.

@@ -57,7 +57,7 @@ simulates the drawn core alone on bench bias currents. "Worst" is the worst corn
 | Hold-cell loop phase margin | at least 45 deg | 77.3 deg | sf | extracted core |
 | Bias settling after the supply ramp | at most 10 us | 1.50 us | ff, 1 us ramp | schematic, loaded by the blocks |
 | Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 5.2 uV, an estimate from .noise | tt | extracted core |
-| Model agreement, droop over 1 ms (stretch), sequencer bench, reset test, flow | | **not built yet** | | |
+| Model agreement, droop over 1 ms (stretch), flow | | **not built yet** | | |
 
 The drawn core passes DRC in KLayout and in Magic with no error and matches its schematic in
 LVS. It measures 36.5 um by 68.2 um (2490 um2), of which Ci takes about 33 um by 33 um.
@@ -74,6 +74,13 @@ the pedestal and the buffer's settling). The analog current while writing is 9.9
 
 The plot is drawn by `doc/plot_write.py` (matplotlib 3.10.8) from the tt record of the same
 run, and the layout picture by `make layout-png` (`layout/plot_layout.py`) from the GDS.
+
+The sequencer's testbench and its Icarus reset test were not part of that CI run. Run on
+their own at tt (`signoff sim signoff/umatrim.toml logic`), the testbench fails 1 of its 1252
+checks and the sequencer's bench row is **not met**. The failing case is a write held high
+across the release of rst_n, which never starts. The reset test finds no unknown output. In
+the testbench's behavioural model the largest write error is 1.75 mV and the longest write
+27.5 us.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -97,6 +104,7 @@ everything that failed stands in `signoff/pending`.
 | `make sweeps` | the design-review runs (write-source rates, reset, comparator and buffer common-mode sweeps), printed to `doc/results` |
 | `make crossed` | each block's shortest bench at the crossed corners of `sweeps/crossed.toml`, printed to `doc/results/crossed.txt` |
 | `make times` | one timed run of each row bench at tt, printed to `doc/results/times.txt` |
+| `make logic` | runs the sequencer's testbench and its reset test in Icarus, with their logs in `build/logic` |
 
 The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic, Netgen and KLayout
 0.30 with its Python module (`$PYTHON_EXE`), Python 3.11 with numpy and pytest, and `signoff`.
@@ -110,6 +118,7 @@ The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic, Netg
 | `layout/` | the core's layout script and the script that draws its picture |
 | `spice/` | one block a file: `bias`, `hold_cell`, `write_source`, `umatrim_core`, `comparator`, `buffer`, and the analog top `umatrim` with the write-control and pin kit gates |
 | `rtl/umatrim_seq.sv` | the write sequencer, run inside ngspice by d_cosim |
+| `tb/` | the sequencer's testbench with its behavioural model of the analog, its reset test, and `run.sh`, which runs both for the `logic` bench |
 | `benches/` | plain ngspice decks, one a bench |
 | `measure/` | the post-processors that turn the system benches' records into figures |
 | `tests/` | unit tests of the measurements, and the planted faults in `tests/faults` |
