@@ -6,7 +6,7 @@ SEQUENCER := build/seq/umatrim_seq.vvp
 REFRESHER := build/seq/umatrim_seq_refresh.vvp
 LAYOUT    := build/gds/umatrim_core.gds
 
-.PHONY: all rtl layout layout-png test pytest signoff demo sweeps crossed times clean
+.PHONY: all rtl logic layout layout-png test pytest signoff demo sweeps crossed times clean
 
 all: rtl layout
 
@@ -21,6 +21,10 @@ $(SEQUENCER): rtl/umatrim_seq.sv
 $(REFRESHER): rtl/umatrim_seq.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -P umatrim_seq.REFRESH_CYCLES=160 -o $@ $<
+
+# The sequencer's testbench and reset test, with their logs in build/logic.
+logic:
+	SIGNOFF_DIR=build/logic sh tb/run.sh
 
 # LAYOUT
 # PYTHON_EXE is the machine's Python with the klayout module.
