@@ -336,6 +336,77 @@ and an all-zero start, and the cascode headroom at least 0.12 V over 200 samples
 hold reviewer found the mismatch spread of the null small (5e-5 sigma over 30 samples) and
 the hold loop a single pole.
 
+Review of the sequencer's change
+--------------------------------
+
+The sequencer gained a refresh timer and a REFRESH state, a latch on the write request and a
+state code that keeps one wrong bit from selecting a phase (T8). That plan went to one
+reviewer with only the specification and the plan, who worked cases cycle by cycle and
+settled some with Yosys (the flow's synthesis step) and Icarus on sketches of their own.
+Every fix below is in the RTL, and each case named in the last column is a case of the
+sequencer's testbench (``logic`` bench), unless it names another bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Yosys recodes a detected state machine to one-hot. In the reviewer's sketch one
+       flipped flop in DONE then drove coarse and down, or reset, for 20 cycles with no
+       error.
+     - high
+     - ``fsm_encoding = "none"`` on the state register. Yosys on the RTL finds no state
+       machine to recode, and the flow's netlist keeps four state flops.
+     - The state-slip case (every state, every bit) in the testbench, and
+       ``gate_mismatches`` on the flow's netlist in the write bench.
+   * - L2
+     - The refresh flag was cleared only by a fine timeout, so after a finished refresh
+       a new write skipped COARSE and took 50 us.
+     - high
+     - The flag clears on every request and on entering DONE.
+     - Requests just after a refresh and around its start.
+   * - L3
+     - done stayed high while a refresh whose fine phase ran out rewrote coarsely, about
+       36 us far from the target.
+     - medium
+     - done falls when a refresh hands over to COARSE.
+     - The +100 mV and -100 mV jumps in DONE, and the transistor bench ``refresh``.
+   * - L4
+     - A 12-bit timer compared with 4096 never fires.
+     - medium
+     - The timer fires at REFRESH_CYCLES - 1, with its width from the parameter.
+     - The default build's period, exactly 4096 cycles.
+   * - L5
+     - refresh_en was used unsynchronised in the DONE to DECIDE step, so a change near
+       an edge could take an odd code and end in a false error.
+     - low
+     - A two-flop synchroniser on refresh_en.
+     - refresh_en falling near the timer's last count.
+   * - L6
+     - The merge window of two strobes is about 3.5 cycles, not two, and a strobe held
+       high across the release of rst_n was lost.
+     - low
+     - The window is stated (strobes up to about four cycles apart make one request).
+       The synchroniser also samples the write pin's level.
+     - Strobes 1.0 to 6.0 cycles apart, and a strobe held across the release of rst_n
+       (which failed on the first version of the latch).
+   * - L7
+     - A refresh rewrites vout to vtarget, so with refresh on and a fixed target the
+       output no longer follows VDD.
+     - low
+     - The datasheet's ports table says so. The supply and droop benches keep
+       refresh_en low.
+     - ``supply`` and ``droop``.
+
+The reviewer found sound: a 5 ns strobe and a 10 us strobe each give one request, in RTL
+and in a synthesised netlist, X on every input before reset leaves no unknown output, all
+eight even-weight codes are used, and a supply-step refresh fits its timeouts.
+
 Found on the way
 ----------------
 
