@@ -164,6 +164,12 @@ simulation with `signoff sim` at the corner named.
   L = 10 um, about half the coarse-up current, and the fine phase takes 11 us at ss
   (full-scale write 30.5 us, write bench, extracted core).
 
+- **A write held high across the release of rst_n never started.** The request latch is
+  clocked by the write pin's rising edge, which came while rst_n held the latch clear, so
+  no write ran and busy, done and error stayed low (testbench case
+  strobe_held_across_reset_release). The synchroniser now samples the pin's level as well
+  as the latch.
+
 ## System benches
 
 - **A 47 us write took 3 minutes.** A TSTEP of 2 ns also set the largest time step to 2 ns.
