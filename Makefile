@@ -5,7 +5,7 @@ CONFIGS   := $(filter-out $(LIMITS),$(CONFIGS))
 SEQUENCER := build/seq/umatrim_seq.vvp
 LAYOUT    := build/gds/umatrim_core.gds
 
-.PHONY: all rtl layout layout-png test pytest signoff demo sweeps crossed times clean
+.PHONY: all rtl layout layout-png test pytest signoff demo sweeps crossed times model-report clean
 
 all: rtl layout
 
@@ -80,6 +80,17 @@ crossed: rtl layout
 	mkdir -p doc/results
 	echo "# made by make crossed: $(SIGNOFF) sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 (extracted core, schematic elsewhere)" > doc/results/crossed.txt
 	$(SIGNOFF) sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 2>&1 | tee -a doc/results/crossed.txt
+
+# MODEL REPORT
+# The model and drift benches at every corner (drift at 70 C, from its row), then the model's
+# write-error histograms and drift records from the parameter files in their run folders.
+MODEL_RUNS := build/model-report
+MODEL_SIM  := $(SIGNOFF) sim signoff/umatrim.toml model drift --corner tt,ss,ff,sf,fs --samples 0 -j 3 --out $(MODEL_RUNS)
+
+model-report: rtl layout
+	mkdir -p doc/results build
+	$(MODEL_SIM) 2>&1 | tee build/model-report.log
+	python3 -m model.report $(MODEL_RUNS) doc/results/model_report.txt doc/model_histograms.png doc/model_drift.png --command "$(MODEL_SIM)"
 
 # One timed run of each row bench at tt, for the CI time table.
 times: rtl

@@ -48,7 +48,8 @@ First review
      - high
      - Hold current of 1 uA and every term budgeted at its worst corner.
      - The ``write`` bench prints vout at each trip and 5 us after done for every
-       write. The model's per-term figures are not built yet (pending).
+       write. The ``model`` bench prints each error term per target at every corner from
+       its block benches, against three writes on transistors (``model_agreement``).
    * - R5
      - Sequencer current at 10 MHz adds about 7.5 uA that the write bench cannot see.
      - high
@@ -74,8 +75,10 @@ First review
        10 mV, and print no figure otherwise. Droop is a magnitude, and tracking takes
        the step and its return inside 1.62 to 1.98 V so that drift cancels.
      - ``tests/test_measure.py`` (a drift of either sign gives 1.0 mV, a failed write
-       or a missing step gives no figure). The planted stuck comparator is not built
-       yet (pending).
+       or a missing step gives no figure). The planted fault ``stuck_comparator`` holds
+       comp low, so every write fails, and it is aimed at ``model_agreement``, whose bench
+       is the shortest that writes. It has not been run against the droop and supply
+       rows.
    * - R8
      - CI time was underestimated by about half.
      - medium

@@ -11,12 +11,13 @@ class RecordError(ValueError):
     """A record that is missing, garbled or too short to measure."""
 
 
-def load(path, columns):
+def load(path, columns, scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of arrays keyed by vector name, holding 'time' and every
-    name in columns. A missing file, a missing column, a non-numeric value or
-    a time axis that runs backwards raises RecordError.
+    Returns a dict of arrays keyed by vector name, holding the scale ('time', or
+    for example 'frequency' or 'v-sweep') and every name in columns. A missing
+    file, a missing column, a non-numeric value or a time axis that runs
+    backwards raises RecordError.
     """
     path = Path(path)
     if not path.is_file():
@@ -26,7 +27,7 @@ def load(path, columns):
         raise RecordError(f"{path}: fewer than two samples")
 
     names = lines[0].split()
-    wanted = ["time", *columns]
+    wanted = [scale, *columns]
     missing = [name for name in wanted if name not in names]
     if missing:
         raise RecordError(f"{path}: no column {', '.join(missing)}")
@@ -41,7 +42,7 @@ def load(path, columns):
         raise RecordError(f"{path}: a sample is not finite")
 
     record = {name: table[:, names.index(name)] for name in wanted}
-    if np.any(np.diff(record["time"]) < 0):
+    if scale == "time" and np.any(np.diff(record["time"]) < 0):
         raise RecordError(f"{path}: time runs backwards")
     return record
 

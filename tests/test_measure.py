@@ -245,3 +245,16 @@ def test_low_trim_needs_a_good_write_and_a_fall():
     short = pattern([(0.70, 10.0, 0.70, False)], slot=60e-6, supply=falling_supply)
     with pytest.raises(RecordError):
         benches.low_trim_figures(short)
+
+
+def test_load_with_another_scale(tmp_path):
+    spectrum = tmp_path / "noise.txt"
+    write_table(spectrum, ["frequency", "onoise_spectrum"], [["10", "2e-6"], ["100", "1e-6"]])
+    record = load(spectrum, ["onoise_spectrum"], scale="frequency")
+    assert record["frequency"] == pytest.approx([10.0, 100.0])
+    assert record["onoise_spectrum"] == pytest.approx([2e-6, 1e-6])
+    with pytest.raises(RecordError):
+        load(spectrum, ["onoise_spectrum"])
+    sweep = tmp_path / "sweep.txt"
+    write_table(sweep, ["v-sweep", "leak"], [["1.4", "1e-12"], ["0.7", "2e-12"], ["1.4", "3e-12"]])
+    assert load(sweep, ["leak"], scale="v-sweep")["leak"] == pytest.approx([1e-12, 2e-12, 3e-12])

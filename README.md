@@ -57,7 +57,7 @@ simulates the drawn core alone on bench bias currents. "Worst" is the worst corn
 | Hold-cell loop phase margin | at least 45 deg | 77.3 deg | sf | extracted core |
 | Bias settling after the supply ramp | at most 10 us | 1.50 us | ff, 1 us ramp | schematic, loaded by the blocks |
 | Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 5.2 uV, an estimate from .noise | tt | extracted core |
-| Model agreement, droop over 1 ms (stretch), sequencer bench, reset test, flow | | **not built yet** | | |
+| Sequencer bench, reset test, flow | | **not built yet** | | |
 
 The drawn core passes DRC in KLayout and in Magic with no error and matches its schematic in
 LVS. It measures 36.5 um by 68.2 um (2490 um2), of which Ci takes about 33 um by 33 um.
@@ -78,6 +78,23 @@ run, and the layout picture by `make layout-png` (`layout/plot_layout.py`) from 
 Rows that are not met, and parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
 
+## Model
+
+The Python model in `model/` takes its parameters from short block benches at each corner and
+predicts each write's error as the comparator's offset, its lag and the buffer's lag on the
+fine ramp, the hold's recovery and the switch pedestal. The `model` bench compares it with three
+writes of the whole IP on transistors, and the `drift` bench gives the droop from fg's leakage
+on the drawn core. `doc/model.md` describes the equations and how each term is measured. The
+figures below are from `make model-report` on this tree (`signoff sim` of both benches at the
+five corners, not a CI run), with the core extracted and the other blocks schematic.
+
+| Row | Limit | Figure | Worst corner | Source |
+|---|---|---|---|---|
+| Model against transistors on write error | within 1 mV | 0.132 mV | ss | model, against the extracted core |
+| Droop over 1 ms at 70 C (stretch) | at most 5 mV | 0.683 mV | ff | model, leakage from the extracted core |
+
+![Model write error over 64 targets](doc/model_histograms.png)
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the build machines and is
@@ -97,9 +114,11 @@ everything that failed stands in `signoff/pending`.
 | `make sweeps` | the design-review runs (write-source rates, reset, comparator and buffer common-mode sweeps), printed to `doc/results` |
 | `make crossed` | each block's shortest bench at the crossed corners of `sweeps/crossed.toml`, printed to `doc/results/crossed.txt` |
 | `make times` | one timed run of each row bench at tt, printed to `doc/results/times.txt` |
+| `make model-report` | the model and drift benches at every corner, then the model's write-error histograms and drift records, into `doc/results/model_report.txt`, `doc/model_histograms.png` and `doc/model_drift.png` |
 
 The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic, Netgen and KLayout
-0.30 with its Python module (`$PYTHON_EXE`), Python 3.11 with numpy and pytest, and `signoff`.
+0.30 with its Python module (`$PYTHON_EXE`), Python 3.11 with numpy, scipy, matplotlib and
+pytest, and `signoff`.
 `.ci/run` installs the Python packages, builds the sequencer and the layout, and runs
 `make test`.
 
@@ -112,9 +131,10 @@ The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic, Netg
 | `rtl/umatrim_seq.sv` | the write sequencer, run inside ngspice by d_cosim |
 | `benches/` | plain ngspice decks, one a bench |
 | `measure/` | the post-processors that turn the system benches' records into figures |
-| `tests/` | unit tests of the measurements, and the planted faults in `tests/faults` |
+| `tests/` | unit tests of the measurements and the model, and the planted faults in `tests/faults` |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `sweeps/` | the configuration of the crossed corners, which CI does not run |
+| `model/` | the Python model, its block-bench decks and the `model` and `drift` command benches |
 | `doc/` | design review, design notes and the design-review results |
 
 ## CI time
@@ -127,3 +147,7 @@ corners, 30 mismatch writes, 30 low-trim writes and falls, and the droop and sup
 at five corners. On a 2-core machine that is over 100 minutes, close to CI's limit there.
 `doc/results/times.txt` holds one timed run of each row bench at tt from the first cut, on
 the schematic, and has not been redone.
+
+The model bench adds about 2.8 CPU-minutes a corner (its three transistor writes), and its
+planted fault reruns it at every corner, so together they add about 28 CPU-minutes to that
+figure. The drift bench takes 6 s a corner. A CI run with both has not been timed yet.

@@ -173,3 +173,26 @@ simulation with `signoff sim` at the corner named.
   for writes within the 10 mV read-back tolerance, so a sample at +10.6 mV gave no value
   and the sigma row could not be judged. Every write that reaches done without error now
   prints its error, and the tolerance only counts it as a failed write.
+
+## Model
+
+- **A 1 ns comp edge read a pedestal of 0.28 mV at sf.** The core deck first stopped the fine
+  current through the IP's gates with an ideal 1 ns edge on comp. With edges from 10 to
+  200 ns the same core gave 0.04 mV, and the model over-read the sf writes by up to 0.26 mV.
+  The comparator's own comp edge on the fine ramp rises in 10 to 19 ns (10 to 90%), so the
+  core deck now takes that rise from the ramp deck of the same run.
+- **gds_p lost its digits.** It is the difference of two conductances near 2.4e-5 S, and
+  `echo $&vector` prints six digits. The hold deck uses `print`, which gives ten.
+- **Cpg read 14.9 fF and tracking -47.8 dB at tt.** The inverted switch lines sit at VDD in
+  hold, but the first hold deck grounded them for AC, so their overlap on fg counted as
+  capacitance to ground. With those lines driven in the supply run Cpg is 10.0 fF and the
+  hold cell's tracking -55.6 dB, near the core bench's figure.
+- **ngspice exits 0 after an error.** A deck with an unknown subcircuit still ends with
+  status 0, so the model benches scan each log for error lines. The operating-point node table
+  is skipped, because the IP has nodes named `seq_error` and `error`.
+- **A command bench's netlist holds only its listed cells.** The kit gates of the write
+  control are listed in the bench's `cell` list, or the decks find no
+  `sky130_fd_sc_hd__and2b_1`.
+- **d_cosim needs the sequencer's absolute path.** signoff rewrites `$ROOT` only in plain
+  decks, so the model bench inlines `benches/umatrim_ip.inc` and `benches/sequencer.inc` with
+  the project's root in their place.
