@@ -83,8 +83,9 @@ def text(command, models, drift_runs, errors, records):
 
     lines += ["", f"Model write error over {TARGETS.size} targets from {TARGETS[0]:.2f} to "
               f"{TARGETS[-1]:.2f} V, with the comparator's trip noise added as a seeded",
-              "Gaussian term. Its sigma is the comparator's .noise output integrated from 10 Hz "
-              "to 1 GHz over its DC gain, at its trip point, an estimate.", "",
+              "Gaussian term. Its sigma is the comparator's .noise output at its trip point, "
+              "taken in the model bench,", "integrated from 10 Hz to 1 GHz and divided by its "
+              "DC gain, an estimate from .noise.", "",
               "| Corner | Trip noise sigma (uV) | Least (mV) | Mean (mV) | Largest (mV) | "
               "Output noise 10 Hz to 100 kHz (uV) | Supply tracking, hold cell (dB) |",
               "|---|---|---|---|---|---|---|"]
