@@ -1,7 +1,4 @@
-"""The model and drift command benches: block benches, the model, and three transistor writes.
-
-Usage: python3 -m model.bench model|drift, run by signoff in the project's root.
-"""
+"""The model and drift command benches: block benches, the model, and three transistor writes."""
 
 import argparse
 import math

@@ -1,7 +1,4 @@
-"""Write-error histograms and drift records from the parameter files of model and drift runs.
-
-Usage: python3 -m model.report RUN_FOLDER REPORT HISTOGRAMS DRIFT [--command TEXT]
-"""
+"""Write-error histograms and drift records from the parameter files of model and drift runs."""
 
 import argparse
 import sys
