@@ -90,5 +90,6 @@ blocks, transistor writes on the same netlists).
 ## Planted fault
 
 `tests/faults/stuck_comparator.patch` ties the gate of the comparator's lower cascode-gate sink
-to vss. comp then stays low, the comparator's terms become bounds, every write of the model
-bench times out, and `model_agreement` fails at every corner.
+to vss. comp then stays low, the comparator's terms become bounds and every write of the model
+bench times out. In signoff's run of the fault `agreement_mv` read 910 to 1271 mV, so
+`model_agreement` failed at every corner.
