@@ -4,10 +4,13 @@ LIMITS    := $(wildcard signoff/*.limits.toml)
 CONFIGS   := $(filter-out $(LIMITS),$(CONFIGS))
 SEQUENCER := build/seq/umatrim_seq.vvp
 LAYOUT    := build/gds/umatrim_core.gds
+FLOW_WORK := build/flow
+FLOW_DONE := $(FLOW_WORK)/finished
+GATES     := $(FLOW_WORK)/umatrim_seq.spice
 
-.PHONY: all rtl layout layout-png test pytest signoff demo sweeps crossed times clean
+.PHONY: all rtl layout layout-png flow test pytest signoff demo sweeps crossed times clean
 
-all: rtl layout
+all: rtl layout flow
 
 # LOGIC
 rtl: $(SEQUENCER)
@@ -28,6 +31,23 @@ $(LAYOUT): layout/umatrim_core.py
 layout-png: $(LAYOUT)
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/umatrim_core_layout.png
 
+# FLOW
+# The kit's stock OpenROAD flow, run afresh to the routed end with its work under build/flow.
+# Yosys's abc can hang under a long TMPDIR when TERM is unset or dumb, so the flow uses /tmp.
+flow: $(GATES)
+
+$(FLOW_DONE): rtl/umatrim_seq.sv flow/config.mk flow/constraint.sdc
+	@test -n "$(FLOW_HOME)" || { echo "make: FLOW_HOME, the OpenROAD flow scripts, is not set" >&2; exit 1; }
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=2 finish
+	touch $@
+
+# The routed netlist on the kit's transistors, for the write bench's replay
+$(GATES): $(FLOW_DONE) $(SEQUENCER) flow/netlist.py
+	python3 flow/netlist.py $(FLOW_WORK)/results/sky130hd/umatrim_seq/base $(SEQUENCER) $@
+
 # TESTS
 test: pytest signoff
 
@@ -35,7 +55,7 @@ pytest:
 	python3 -m pytest -q tests
 
 # signoff empties its own folder on every run, so keep each verdict beside it.
-signoff: rtl layout
+signoff: rtl layout flow
 	mkdir -p build/verdicts
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -44,7 +64,7 @@ signoff: rtl layout
 	done; exit $$status
 
 # DEMO
-demo: rtl
+demo: rtl flow
 	$(SIGNOFF) sim signoff/umatrim.toml write --corner tt --samples 0 | tee build/demo.txt
 	@grep -h '^write ' build/signoff/umatrim.sim.write/spec/write/tt/post.log
 
@@ -82,7 +102,7 @@ crossed: rtl layout
 	$(SIGNOFF) sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 2>&1 | tee -a doc/results/crossed.txt
 
 # One timed run of each row bench at tt, for the CI time table.
-times: rtl
+times: rtl flow
 	mkdir -p doc/results
 	for bench in write mismatch droop supply buffer hold startup noise; do \
 	  start=$$(date +%s); $(SIGNOFF) sim signoff/umatrim.toml $$bench --corner tt --samples 0 > /dev/null 2>&1; \

@@ -18,12 +18,14 @@ Rtarget target_source vtarget 10k
 
 .control
 save vdd vout vtarget write done error busy xip.comp seq_reset seq_coarse seq_up seq_down vsupply#branch
+* The sequencer's own inputs, which the netlist replay drives
+save seq_clk seq_rst_n seq_write seq_refresh_en seq_comp
 * A 50 ns step ceiling runs three times faster than a 2 ns one and moved a 1.05 V write by 0.014 mV at tt.
 tran 20n 425u 0 50n
 let comp = v(xip.comp)
 let idd = -i(vsupply)
 set wr_singlescale
 set wr_vecnames
-wrdata write.txt vdd vout vtarget write done error busy comp seq_reset seq_coarse seq_up seq_down idd
+wrdata write.txt vdd vout vtarget write done error busy comp seq_reset seq_coarse seq_up seq_down idd seq_clk seq_rst_n seq_write seq_refresh_en seq_comp
 .endc
 .end

@@ -53,10 +53,10 @@ First review
      - Sequencer current at 10 MHz adds about 7.5 uA that the write bench cannot see.
      - high
      - 4 MHz clock, and the phase counter is held still when idle. The write bench adds
-       the flow's sequencer current to ``supply_current_ua`` and prints no figure
-       without it.
-     - ``tests/test_measure.py`` (the figure needs the sequencer current). The flow's
-       power report is not built yet, so ``write_current`` is pending.
+       the sequencer's current, from its routed netlist replayed on transistors (T8), to
+       ``supply_current_ua`` and prints no figure without it.
+     - ``tests/test_measure.py`` (the figure needs the sequencer current),
+       ``tests/test_replay.py`` and ``write_current``.
    * - R6
      - Start-up settling on a 1 ms ramp is negative, or clamped against its own final
        value, so a dead bias passes.
@@ -152,9 +152,9 @@ Second review
      - The supply-current row leaves out the sequencer, so 17.5 to 20 uA of simulated
        current passes while the circuit draws more than 20 uA.
      - high
-     - ``supply_current_ua`` is the simulated current plus the flow's sequencer figure,
-       and is not printed when that figure is missing.
-     - ``tests/test_measure.py``. ``write_current`` stays pending until the flow exists.
+     - ``supply_current_ua`` is the simulated current plus the sequencer's current from
+       the replay of its routed netlist, and is not printed when either is missing.
+     - ``tests/test_measure.py`` and ``write_current``.
    * - S5
      - Write error, droop and supply tracking pass on the schematic while the drawn
        fg wiring brings Cpg above budget.
@@ -232,8 +232,8 @@ runs were made on a checkout of it with only the named bench or setting added.
      - medium
      - Comparator 3.96 to 2.92 uA, buffer 6.56 to 5.41 uA, hold cell and replica 3.5 to
        2.1 uA.
-     - ``analog_current_ua`` in the write bench. ``write_current`` waits for the
-       sequencer's current.
+     - ``analog_current_ua`` in the write bench, and ``write_current`` with the
+       sequencer's current from the replay (T8).
    * - T7
      - The start-up bench loaded the bias with 5 fF. Bias xp4 (W = 0.42 um, L = 20 um)
        stops BSIM4 at ss with the model check on. The target was read at the request.
@@ -244,6 +244,18 @@ runs were made on a checkout of it with only the named bench or setting added.
      - ``bias_startup``, a plain ngspice operating point of xp4 at ss with the model check
        on (W = 0.42 um stops with "Pclm is not positive", W = 0.5 um runs), and the unit
        test of a target that settles late, which fails on the first cut's measurement.
+   * - T8
+     - The sequencer's netlist on transistors. A whole-circuit write at tt with the raw
+       Yosys netlist (no clock tree, 1 fF a net) in place of d_cosim failed one of nine
+       writes, with coarse and down high beside done for two cycles, while the RTL passed.
+       The wrong edges followed a single 0.35 ns time step, and the run took 33 minutes.
+     - high
+     - The netlist that ships, the OpenROAD flow's routed one with its clock tree, hold
+       repair and extracted net capacitance, is replayed alone on the kit's transistors
+       from each corner's write record. Its inputs are the RTL's, through 1 kOhm and a kit
+       buffer, and its phase lines are compared with the RTL's in every replayed cycle.
+     - Row ``gate_mismatches`` at every corner, ``tests/test_replay.py``, and one replay
+       with a step ceiling of 0.2 ns against the bench's 50 ns.
 
 Results of the first cut's review
 ---------------------------------
@@ -268,6 +280,10 @@ coarse write and is not kept.
   0.34 V, and at 1.98 V and 0 C with it near 1.76 V, gives -0.0021 to +0.0013 (-53.7 dB
   worst).
 - T6: 11.8 uA of analog current while writing at tt (9.9 uA at ss, 14.9 uA at ff).
+  With the routed sequencer's 2.14 uA from the replay, the supply current while writing is
+  13.96 uA at tt (12.22 uA at ss with 2.31 uA), from single runs of the write bench.
+- T8: the replay found no cycle in which the routed netlist's phase lines differ from the
+  RTL's, in 161 cycles at tt and 100 at ss (single runs of the write bench).
 
 Crossed corners
 ---------------

@@ -1,35 +1,49 @@
 """Figures of the system benches, printed as name = number for signoff."""
 
 import math
+import os
 from pathlib import Path
 
 import numpy as np
 
+from measure import replay
 from measure.waveform import RecordError, crossings, load, mean_over
 from measure.writes import LOGIC_COLUMNS, READ_DELAY, describe, find_writes
 
-SEQUENCER_CURRENT = Path("build/flow/sequencer_current.txt")
 HOLD_TIME = 100e-6        # droop interval after the read-back
 SUPPLY_WINDOW = 3e-6      # averaging window either side of a supply step
 SUPPLY_SETTLE = 7e-6      # wait after a supply step before averaging
 
 
-def _report(lines, figures):
+def report(lines, figures):
     for line in lines:
         print(line)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
-def _sequencer_current(path=SEQUENCER_CURRENT):
-    """The sequencer's supply current from the flow's power report, in uA."""
-    if not path.is_file():
-        return None
-    for line in path.read_text().splitlines():
-        name, _, value = line.partition("=")
-        if name.strip() == "sequencer_current_ua":
-            return float(value)
-    raise RecordError(f"{path}: no sequencer_current_ua line")
+def corner_header(folder):
+    """The corner's models, temperature and parameters for a deck of the post step's own.
+
+    signoff writes $SIGNOFF_HEADER for a command alone, so after a deck it is taken from the
+    deck that signoff ran, whose lines ahead of its cells are that header.
+    """
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given and Path(given).is_file():
+        return Path(given)
+    deck = Path(folder) / "run.sp"
+    if not deck.is_file():
+        raise RecordError(f"neither $SIGNOFF_HEADER nor {deck} exists")
+    lines = deck.read_text().split("\n")
+    if ".include cells.spice" not in lines:
+        raise RecordError(f"{deck}: no header ahead of its cells")
+    header = lines[1:lines.index(".include cells.spice")]
+    if not any(line.startswith(".temp ") for line in header) or not any(
+            line.startswith(".param vdd=") for line in header):
+        raise RecordError(f"{deck}: its header has no .temp or no vdd")
+    path = Path(folder) / "replay_header.spice"
+    path.write_text("\n".join(header) + "\n")
+    return path
 
 
 def _writes(record):
@@ -59,7 +73,7 @@ def write_figures(record, sequencer_current=None):
     analog = np.trapezoid(record["idd"] * busy, time) / busy_time * 1e6
     figures["analog_current_ua"] = analog
     if sequencer_current is None:
-        lines.append(f"supply_current_ua not measured: no sequencer current in {SEQUENCER_CURRENT}")
+        lines.append("supply_current_ua not measured: the sequencer's current is missing")
     else:
         figures["supply_current_ua"] = analog + sequencer_current
     return lines, figures
@@ -182,7 +196,7 @@ def startup_figures(record, ramp_end, band):
 
 
 COLUMNS = {
-    "write": [*LOGIC_COLUMNS, "idd"],
+    "write": [*dict.fromkeys([*LOGIC_COLUMNS, "idd", *replay.COLUMNS])],
     "mismatch": LOGIC_COLUMNS,
     "droop": LOGIC_COLUMNS,
     "supply": LOGIC_COLUMNS,
@@ -195,7 +209,12 @@ def run(bench, folder, ramp_us=None, band=(0.3e-6, 0.9e-6)):
     """Measure one bench's record in its run folder and print the figures."""
     record = load(Path(folder) / f"{bench}.txt", COLUMNS[bench])
     if bench == "write":
-        lines, figures = write_figures(record, _sequencer_current())
+        try:
+            replayed, sequencer = replay.replay_figures(record, corner_header(folder), replay.NETLIST, folder)
+        except RecordError as exc:
+            replayed, sequencer = [f"sequencer_current_ua and gate_mismatches not measured: {exc}"], {}
+        lines, figures = write_figures(record, sequencer.get("sequencer_current_ua"))
+        lines, figures = lines + replayed, figures | sequencer
     elif bench == "startup":
         if ramp_us is None:
             raise RecordError("the ramp time is not given")
@@ -204,4 +223,4 @@ def run(bench, folder, ramp_us=None, band=(0.3e-6, 0.9e-6)):
         lines, figures = {"mismatch": mismatch_figures, "droop": droop_figures,
                           "supply": supply_figures,
                           "low_trim": low_trim_figures}[bench](record)
-    _report(lines, figures)
+    report(lines, figures)

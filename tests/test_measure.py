@@ -88,16 +88,6 @@ def test_supply_current_needs_the_sequencer_figure():
     assert any("supply_current_ua not measured" in line for line in lines)
 
 
-def test_sequencer_current_file(tmp_path):
-    report = tmp_path / "current.txt"
-    report.write_text("sequencer_current_ua = 2.25\n")
-    assert benches._sequencer_current(report) == pytest.approx(2.25)
-    assert benches._sequencer_current(tmp_path / "absent.txt") is None
-    report.write_text("garbled\n")
-    with pytest.raises(RecordError):
-        benches._sequencer_current(report)
-
-
 def test_mismatch_signed_error():
     _, figures = benches.mismatch_figures(pattern([(1.05, 12.0, 1.0482, False)], slot=45e-6))
     assert figures["error_mv"] == pytest.approx(-1.8, abs=1e-6)

@@ -52,12 +52,12 @@ simulates the drawn core alone on bench bias currents. "Worst" is the worst corn
 | Low trim after a supply fall, 30 samples (own row) | at most -40 dB | -46.6 dB | tt | extracted core |
 | Net coupling of up and up_b onto fg (own row) | within 0.3 fF | +0.032 fF | every corner | extracted |
 | Net coupling of down and down_b onto fg (own row) | within 0.3 fF | -0.022 fF | every corner | extracted |
-| Supply current while writing | at most 20 uA | 11.8 uA of analog devices; the sequencer's share is **not measured yet** | tt | extracted core |
+| Supply current while writing | at most 20 uA | 11.8 uA of analog devices; the sequencer's share is **not measured yet** in a CI run (see below) | tt | extracted core |
 | Buffer phase margin into 5 pF and the comparator | at least 55 deg | 61.3 deg | ff | schematic |
 | Hold-cell loop phase margin | at least 45 deg | 77.3 deg | sf | extracted core |
 | Bias settling after the supply ramp | at most 10 us | 1.50 us | ff, 1 us ramp | schematic, loaded by the blocks |
 | Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 5.2 uV, an estimate from .noise | tt | extracted core |
-| Model agreement, droop over 1 ms (stretch), sequencer bench, reset test, flow | | **not built yet** | | |
+| Model agreement, droop over 1 ms (stretch), sequencer bench, reset test | | **not built yet** | | |
 
 The drawn core passes DRC in KLayout and in Magic with no error and matches its schematic in
 LVS. It measures 36.5 um by 68.2 um (2490 um2), of which Ci takes about 33 um by 33 um.
@@ -71,6 +71,35 @@ the pedestal and the buffer's settling). The analog current while writing is 9.9
 14.9 uA at ff.
 
 ![Write pattern at tt](doc/write_tt.png)
+
+## Sequencer on transistors
+
+The sequencer goes through the kit's stock OpenROAD flow (`make flow`, sky130hd at 4 MHz) to a
+routed layout of 55.6 um by 55.6 um with 154 cells. The write bench then replays the routed
+netlist on the kit's transistors from its own record at every corner. The replayed netlist
+takes the RTL's inputs at its pins through 1 kOhm and a kit buffer, and its phase lines
+(up, down, coarse, reset) are compared with the RTL's in every replayed clock cycle. The
+sequencer's current while busy in the replayed writes is added to the analog current for the
+supply-current row.
+
+The whole 425 us record takes 46 CPU-minutes on transistors at tt, so the replay takes the
+first write from power-on and the shortest writes that add a phase-line state, 161 of 1700
+cycles at tt (the 0.90 V write adds its coarse-up phase and step back) and 100 at ss, where
+the first write holds them all. It took 295 s of CPU at tt and 214 s at ss. A replay of the
+whole tt record also found no mismatch, and its sequencer current was 2.142 uA against the
+2.141 uA of the two writes.
+
+These figures come from single runs of the new parts (`make flow`, then `signoff sim` of the
+flow bench and of the write bench at tt), not yet from a CI run.
+
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| Routing, antenna and electrical violations | 0 | 0 | slow and fast Liberty | routed layout |
+| Worst setup slack, 5% derate | at least 0 ns | 19.34 ns (slow) | ss 1.60 V 100 C Liberty | routed layout, OpenSTA |
+| Worst hold slack, 5% derate | at least 0 ns | 0.098 ns (fast) | ff 1.95 V -40 C Liberty | routed layout, OpenSTA |
+| Replayed cycles whose phase lines differ from the RTL's (own row) | 0 | 0 of 161 | tt | routed netlist on transistors |
+| Sequencer current while busy | | 2.14 uA | tt | routed netlist on transistors |
+| Supply current while writing | at most 20 uA | 13.96 uA (11.82 + 2.14) | tt | extracted core and routed netlist |
 
 The plot is drawn by `doc/plot_write.py` (matplotlib 3.10.8) from the tt record of the same
 run, and the layout picture by `make layout-png` (`layout/plot_layout.py`) from the GDS.
@@ -93,14 +122,16 @@ everything that failed stands in `signoff/pending`.
 | `make demo` | writes the pattern at tt and prints each target, its read-back and its phase times |
 | `make layout` | draws the core with `layout/umatrim_core.py` into `build/gds/umatrim_core.gds` |
 | `make layout-png` | redraws `doc/umatrim_core_layout.png` from that GDS |
+| `make flow` | runs the sequencer through the OpenROAD flow into `build/flow` and writes its routed netlist on the kit's cells to `build/flow/umatrim_seq.spice` |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make sweeps` | the design-review runs (write-source rates, reset, comparator and buffer common-mode sweeps), printed to `doc/results` |
 | `make crossed` | each block's shortest bench at the crossed corners of `sweeps/crossed.toml`, printed to `doc/results/crossed.txt` |
 | `make times` | one timed run of each row bench at tt, printed to `doc/results/times.txt` |
 
 The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic, Netgen and KLayout
-0.30 with its Python module (`$PYTHON_EXE`), Python 3.11 with numpy and pytest, and `signoff`.
-`.ci/run` installs the Python packages, builds the sequencer and the layout, and runs
+0.30 with its Python module (`$PYTHON_EXE`), the OpenROAD flow scripts in `$FLOW_HOME` with
+Yosys 0.69, OpenROAD and OpenSTA 3.1, Python 3.11 with numpy and pytest, and `signoff`.
+`.ci/run` installs the Python packages, builds the sequencer, the layout and the flow, and runs
 `make test`.
 
 ## Layout of the sources
@@ -110,14 +141,18 @@ The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic, Netg
 | `layout/` | the core's layout script and the script that draws its picture |
 | `spice/` | one block a file: `bias`, `hold_cell`, `write_source`, `umatrim_core`, `comparator`, `buffer`, and the analog top `umatrim` with the write-control and pin kit gates |
 | `rtl/umatrim_seq.sv` | the write sequencer, run inside ngspice by d_cosim |
+| `flow/` | the OpenROAD flow's configuration and constraints, and the script that writes the routed netlist for ngspice |
 | `benches/` | plain ngspice decks, one a bench |
-| `measure/` | the post-processors that turn the system benches' records into figures |
+| `measure/` | the post-processors that turn the system benches' records into figures, the netlist replay and the flow bench's reader |
 | `tests/` | unit tests of the measurements, and the planted faults in `tests/faults` |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `sweeps/` | the configuration of the crossed corners, which CI does not run |
 | `doc/` | design review, design notes and the design-review results |
 
 ## CI time
+
+The flow (`make flow`) takes about 2 minutes on 2 cores. The replay adds 3.5 to 5 CPU-minutes
+to each corner's write bench, which is not yet in the figures below.
 
 `.ci/run` on a fresh clone of commit 51266b3 took 27.2 minutes on 8 cores with nothing else
 running (`make test` 1628 s, 203 CPU-minutes). The spec check of `signoff/umatrim.toml` took

@@ -163,6 +163,23 @@ simulation with `signoff sim` at the corner named.
   21.5 us at ss, which brought the full-scale write to 40.0 us. The coarse-down source is
   L = 10 um, about half the coarse-up current, and the fine phase takes 11 us at ss
   (full-scale write 30.5 us, write bench, extracted core).
+- **The routed sequencer is slow on transistors.** It is 154 kit cells (1570 transistors), and
+  ngspice takes about 40 time points a clock cycle at about 40 ms each, so the whole 1700-cycle
+  write record took 46 CPU-minutes at tt even with KLU and device bypass, which run it 2.5
+  times faster than the default solver. The write bench replays the first write from power-on
+  and the shortest writes that add a phase-line state, 161 cycles at tt (about 5 CPU-minutes).
+  The sequencer's current over those writes was within 0.1 % of the whole record's.
+- **A synchroniser stage took the request a cycle early at ff.** With ngspice's default trtol
+  of 7, the replay at ff took one 230 ps step across a clock edge in which the first stage's
+  clock, its output and the hold buffer after it all switched, so the second stage saw its new
+  input with the closing edge, and 87 of 160 cycles differed from the RTL. OpenSTA gives that
+  path 0.32 ns of hold slack at the fast Liberty. With trtol = 3 the steps there are 50 to
+  80 ps and every cycle matches, for 1.7 times the time points. The replay runs with trtol = 3.
+- **The bench's write strobe rises on a clock edge.** The write and clock sources share their
+  edge times, so the RTL in d_cosim takes both at one time point and sees the request at that
+  edge (its RESET starts two cycles later). The netlist would sample it through its own
+  delays, so the replay moves every asynchronous input edge within 3 ns of a clock edge to
+  3 ns on the side that the RTL saw. The release of rst_n also falls on a clock edge.
 
 ## System benches
 
