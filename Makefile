@@ -5,10 +5,13 @@ CONFIGS   := $(filter-out $(LIMITS),$(CONFIGS))
 SEQUENCER := build/seq/umatrim_seq.vvp
 REFRESHER := build/seq/umatrim_seq_refresh.vvp
 LAYOUT    := build/gds/umatrim_core.gds
+FLOW_WORK := build/flow
+FLOW_DONE := $(FLOW_WORK)/finished
+GATES     := $(FLOW_WORK)/umatrim_seq.spice
 
-.PHONY: all rtl logic layout layout-png test pytest signoff demo sweeps crossed times model-report clean
+.PHONY: all rtl logic layout layout-png flow test pytest signoff demo sweeps crossed times model-report clean
 
-all: rtl layout
+all: rtl layout flow
 
 # LOGIC
 rtl: $(SEQUENCER) $(REFRESHER)
@@ -38,6 +41,23 @@ $(LAYOUT): layout/umatrim_core.py
 layout-png: $(LAYOUT)
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/umatrim_core_layout.png
 
+# FLOW
+# The kit's stock OpenROAD flow, run afresh to the routed end with its work under build/flow.
+# Yosys's abc can hang under a long TMPDIR when TERM is unset or dumb, so the flow uses /tmp.
+flow: $(GATES)
+
+$(FLOW_DONE): rtl/umatrim_seq.sv flow/config.mk flow/constraint.sdc
+	@test -n "$(FLOW_HOME)" || { echo "make: FLOW_HOME, the OpenROAD flow scripts, is not set" >&2; exit 1; }
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=2 finish
+	touch $@
+
+# The routed netlist on the kit's transistors, for the write bench's replay
+$(GATES): $(FLOW_DONE) $(SEQUENCER) flow/netlist.py
+	python3 flow/netlist.py $(FLOW_WORK)/results/sky130hd/umatrim_seq/base $(SEQUENCER) $@
+
 # TESTS
 test: pytest signoff
 
@@ -45,7 +65,7 @@ pytest:
 	python3 -m pytest -q tests
 
 # signoff empties its own folder on every run, so keep each verdict beside it.
-signoff: rtl layout
+signoff: rtl layout flow
 	mkdir -p build/verdicts
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -54,7 +74,7 @@ signoff: rtl layout
 	done; exit $$status
 
 # DEMO
-demo: rtl
+demo: rtl flow
 	$(SIGNOFF) sim signoff/umatrim.toml write --corner tt --samples 0 | tee build/demo.txt
 	@grep -h '^write ' build/signoff/umatrim.sim.write/spec/write/tt/post.log
 
@@ -103,7 +123,7 @@ model-report: rtl layout
 	python3 -m model.report $(MODEL_RUNS) doc/results/model_report.txt doc/model_histograms.png doc/model_drift.png --command "$(MODEL_SIM)"
 
 # One timed run of each row bench at tt, for the CI time table.
-times: rtl
+times: rtl flow
 	mkdir -p doc/results
 	for bench in write mismatch droop supply buffer hold startup noise; do \
 	  start=$$(date +%s); $(SIGNOFF) sim signoff/umatrim.toml $$bench --corner tt --samples 0 > /dev/null 2>&1; \
