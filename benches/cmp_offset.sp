@@ -31,34 +31,39 @@ set offset0 = "$&offset_mv"
 * DEVICE GROUPS
 * Each entry is group, device type, instance.
 set devices = ( )
-set devices = ( $devices tail nfet_01v8 xtaila  tail nfet_01v8 xtailb )
+set devices = ( $devices tail nfet_01v8 xtaila  tail nfet_01v8 xtailb  tail nfet_01v8 xtailc  tail pfet_01v8 xtrefpa1 )
+set devices = ( $devices tail pfet_01v8 xtrefpa2  tail pfet_01v8 xtrefpa3  tail pfet_01v8 xtrefpa4  tail pfet_01v8 xtrefpb1 )
+set devices = ( $devices tail pfet_01v8 xtrefpb2  tail pfet_01v8 xtrefpb3  tail pfet_01v8 xtrefpb4  tail nfet_01v8 xtrefna1 )
+set devices = ( $devices tail nfet_01v8 xtrefna2  tail nfet_01v8 xtrefna3  tail nfet_01v8 xtrefna4  tail nfet_01v8 xtrefnb1 )
+set devices = ( $devices tail nfet_01v8 xtrefnb2  tail nfet_01v8 xtrefnb3  tail nfet_01v8 xtrefnb4 )
 set devices = ( $devices pair nfet_01v8_lvt xin1  pair nfet_01v8_lvt xin2 )
 set devices = ( $devices sources pfet_01v8 xsrc1a1  sources pfet_01v8 xsrc1a2  sources pfet_01v8 xsrc1a3  sources pfet_01v8 xsrc1a4 )
 set devices = ( $devices sources pfet_01v8 xsrc1b1  sources pfet_01v8 xsrc1b2  sources pfet_01v8 xsrc1b3  sources pfet_01v8 xsrc1b4 )
 set devices = ( $devices sources pfet_01v8 xsrc1c1  sources pfet_01v8 xsrc1c2  sources pfet_01v8 xsrc1c3  sources pfet_01v8 xsrc1c4 )
 set devices = ( $devices sources pfet_01v8 xsrc1d1  sources pfet_01v8 xsrc1d2  sources pfet_01v8 xsrc1d3  sources pfet_01v8 xsrc1d4 )
 set devices = ( $devices sources pfet_01v8 xsrc1e1  sources pfet_01v8 xsrc1e2  sources pfet_01v8 xsrc1e3  sources pfet_01v8 xsrc1e4 )
+set devices = ( $devices sources pfet_01v8 xsrc1f1  sources pfet_01v8 xsrc1f2  sources pfet_01v8 xsrc1f3  sources pfet_01v8 xsrc1f4 )
+set devices = ( $devices sources pfet_01v8 xsrc1g1  sources pfet_01v8 xsrc1g2  sources pfet_01v8 xsrc1g3  sources pfet_01v8 xsrc1g4 )
 set devices = ( $devices sources pfet_01v8 xsrc2a1  sources pfet_01v8 xsrc2a2  sources pfet_01v8 xsrc2a3  sources pfet_01v8 xsrc2a4 )
 set devices = ( $devices sources pfet_01v8 xsrc2b1  sources pfet_01v8 xsrc2b2  sources pfet_01v8 xsrc2b3  sources pfet_01v8 xsrc2b4 )
 set devices = ( $devices sources pfet_01v8 xsrc2c1  sources pfet_01v8 xsrc2c2  sources pfet_01v8 xsrc2c3  sources pfet_01v8 xsrc2c4 )
 set devices = ( $devices sources pfet_01v8 xsrc2d1  sources pfet_01v8 xsrc2d2  sources pfet_01v8 xsrc2d3  sources pfet_01v8 xsrc2d4 )
 set devices = ( $devices sources pfet_01v8 xsrc2e1  sources pfet_01v8 xsrc2e2  sources pfet_01v8 xsrc2e3  sources pfet_01v8 xsrc2e4 )
+set devices = ( $devices sources pfet_01v8 xsrc2f1  sources pfet_01v8 xsrc2f2  sources pfet_01v8 xsrc2f3  sources pfet_01v8 xsrc2f4 )
+set devices = ( $devices sources pfet_01v8 xsrc2g1  sources pfet_01v8 xsrc2g2  sources pfet_01v8 xsrc2g3  sources pfet_01v8 xsrc2g4 )
 set devices = ( $devices cascodes pfet_01v8 xcas1  cascodes pfet_01v8 xcas2  cascodes pfet_01v8 xpcas  cascodes nfet_01v8 xpcsink1 )
-set devices = ( $devices cascodes nfet_01v8 xpcsink2 )
-set devices = ( $devices loads nfet_01v8 xndio1  loads nfet_01v8 xndio2 )
+set devices = ( $devices cascodes nfet_01v8 xpcsink2  loads nfet_01v8 xndio1  loads nfet_01v8 xndio2 )
 set devices = ( $devices second nfet_01v8 xs2aa  second nfet_01v8 xs2ab  second nfet_01v8 xs2ac  second nfet_01v8 xs2ba )
-set devices = ( $devices second nfet_01v8 xs2bb  second nfet_01v8 xs2bc  second pfet_01v8 xpdio1  second pfet_01v8 xpown1a )
-set devices = ( $devices second pfet_01v8 xpown1b  second pfet_01v8 xpcross1a  second pfet_01v8 xpcross1b  second pfet_01v8 xpdio2 )
-set devices = ( $devices second pfet_01v8 xpown2a  second pfet_01v8 xpown2b  second pfet_01v8 xpcross2a  second pfet_01v8 xpcross2b )
+set devices = ( $devices second nfet_01v8 xs2bb  second nfet_01v8 xs2bc  second pfet_01v8 xpdio1  second pfet_01v8 xpown1 )
+set devices = ( $devices second pfet_01v8 xpcross1  second pfet_01v8 xpdio2  second pfet_01v8 xpown2  second pfet_01v8 xpcross2 )
 set devices = ( $devices third pfet_01v8 xs3aa  third pfet_01v8 xs3ab  third pfet_01v8 xs3ac  third pfet_01v8 xs3ad )
 set devices = ( $devices third pfet_01v8 xs3ba  third pfet_01v8 xs3bb  third pfet_01v8 xs3bc  third pfet_01v8 xs3bd )
-set devices = ( $devices third nfet_01v8 xgdio1  third nfet_01v8 xgown1a  third nfet_01v8 xgown1b  third nfet_01v8 xgcross1a )
-set devices = ( $devices third nfet_01v8 xgcross1b  third nfet_01v8 xgdio2  third nfet_01v8 xgown2a  third nfet_01v8 xgown2b )
-set devices = ( $devices third nfet_01v8 xgcross2a  third nfet_01v8 xgcross2b )
-set devices = ( $devices gain nfet_01v8 xcs1a  gain nfet_01v8 xcs1b  gain nfet_01v8 xcs1c  gain nfet_01v8 xcs1d )
-set devices = ( $devices gain nfet_01v8 xcs1e  gain nfet_01v8 xcs2a  gain nfet_01v8 xcs2b  gain nfet_01v8 xcs2c )
-set devices = ( $devices gain nfet_01v8 xcs2d  gain nfet_01v8 xcs2e  gain pfet_01v8 xcsm1  gain pfet_01v8 xcsm2 )
-set devices = ( $devices gain pfet_01v8 xinvp  gain nfet_01v8 xinvn )
+set devices = ( $devices third nfet_01v8 xgdio1  third nfet_01v8 xgown1  third nfet_01v8 xgcross1  third nfet_01v8 xgdio2 )
+set devices = ( $devices third nfet_01v8 xgown2  third nfet_01v8 xgcross2 )
+set devices = ( $devices gain nfet_01v8 xgtaila  gain nfet_01v8 xgtailb  gain pfet_01v8 xgbiasp1  gain pfet_01v8 xgbiasp2 )
+set devices = ( $devices gain pfet_01v8 xgbiasp3  gain pfet_01v8 xgbiasp4  gain nfet_01v8 xgbiasn1  gain nfet_01v8 xgbiasn2 )
+set devices = ( $devices gain nfet_01v8 xgbiasn3  gain nfet_01v8 xgbiasn4  gain nfet_01v8_lvt xgin1  gain nfet_01v8_lvt xgin2 )
+set devices = ( $devices gain pfet_01v8 xgload1  gain pfet_01v8 xgload2  gain pfet_01v8 xinvp  gain nfet_01v8 xinvn )
 
 * SPLIT
 * Every threshold is moved by 1 mV in turn. The sensitivity times the kit's

@@ -257,8 +257,11 @@ runs were made on a checkout of it with only the named bench or setting added.
        repair and extracted net capacitance, is replayed alone on the kit's transistors
        from each corner's write record. Its inputs are the RTL's, through 1 kOhm and a kit
        buffer, and its phase lines are compared with the RTL's in every replayed cycle.
-     - Row ``gate_mismatches`` at every corner, ``tests/test_replay.py``, and one replay
-       with a step ceiling of 0.2 ns against the bench's 50 ns.
+       The state code keeps one wrong bit from selecting a phase (review of the
+       sequencer's change, L1).
+     - Row ``gate_mismatches`` at every corner, ``tests/test_replay.py``, one replay
+       with a step ceiling of 0.2 ns against the bench's 50 ns, and the state-slip case
+       of the sequencer's testbench.
 
 Results of the first cut's review
 ---------------------------------
