@@ -362,18 +362,18 @@ wrdata writes.txt vdd vout vtarget write done error busy comp seq_reset seq_coar
 """
 
 
-def ip(root):
-    """benches/umatrim_ip.inc with its includes inlined and $ROOT made absolute."""
+def ip(root, name="benches/umatrim_ip.inc"):
+    """An include file of the benches with its own includes inlined, at any depth, and
+    $ROOT and every other path made absolute."""
     root = Path(root)
     lines = []
-    for line in (root / "benches/umatrim_ip.inc").read_text().splitlines():
+    for line in (root / name).read_text().replace("$ROOT", str(root)).splitlines():
         words = line.split()
         if words and words[0].lower() == ".include":
-            included = root / words[1]
-            if included.suffix == ".inc":
-                lines.append(included.read_text().replace("$ROOT", str(root)).rstrip())
+            if words[1].endswith(".inc"):
+                lines.append(ip(root, words[1]).rstrip())
             else:
-                lines.append(f".include {included}")
+                lines.append(f".include {root / words[1]}")
         else:
             lines.append(line)
     return "\n".join(lines) + "\n"

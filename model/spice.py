@@ -11,7 +11,8 @@ FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 # ngspice reports a failed analysis in its log and may still exit 0, so these lines void a
 # run. The node table of an operating point is skipped, because a node may be named error.
 FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|aborted|timestep too small|op failed|"
-                      r"no such vector|can't find|could not find|unknown (subckt|model|device)",
+                      r"no such vector|can't find|could not find|unknown (subckt|model|device)|"
+                      r"mismatched XSPICE/co-simulator",
                       re.IGNORECASE)
 NODE_ROW = re.compile(rf"^\s*\S+\s+{NUMBER}\s*$")
 
