@@ -112,9 +112,9 @@ clone of commit 51266b3. The first cut's figures are in the history of those fil
   (0.56 to 0.82 mV above the target) and 5 us after done (1.13 to 1.52 mV above), and the
   time in RESET, coarse up, coarse down and FINE. The longest write is 30.5 us at ss, where
   FINE takes 11.3 us of its 20 us timeout.
-- Comparator lag on a fine ramp is 199 to 314 ns over the corners (``comparator`` bench),
-  against the 100 ns of the budget. The write error still meets its row because the lag
-  is of one sign.
+- Comparator lag on a fine ramp was 199 to 314 ns over the corners (``comparator`` bench)
+  against the 100 ns of the budget, and is 85.8 ns at tt (81.6 to 114.3 ns over the
+  corners) after its third attempt (``doc/results/comparator.txt``, schematic).
 
 Second review
 -------------
@@ -211,7 +211,7 @@ runs were made on a checkout of it with only the named bench or setting added.
      - high
      - up and up_b, down and down_b run as metal3 pairs below a VDD shield, with fg on
        the capacitor's side. The extracted net coupling is +0.032 fF (up) and
-       -0.022 fF (down). The comparator's lag was not shortened (see below).
+       -0.022 fF (down). The comparator's lag was shortened at a third attempt (see below).
      - Rows ``up_coupling`` and ``down_coupling`` of the drawn core (at most 0.3 fF
        either way), ``write_error`` on the extracted core, and the write bench's
        terms per write.
@@ -278,7 +278,10 @@ coarse write and is not kept.
   each write's error as two terms, the trip (comparator offset and lag on the fine ramp)
   and the step after it (pedestal, the hold's recovery and the buffer's settling). On the
   extracted core the step after the trip is 0.44 to 0.82 mV, and the write error 1.13 to
-  1.52 mV. The lag stays listed in ``signoff/pending`` against the plan's 100 ns.
+  1.52 mV. A third attempt (``doc/attempts/comparator_lag.md``) brought the lag to 85.8 ns
+  at tt with 1.38 mV of offset sigma and 5.29 uA, and the trip to 0.21 to 0.28 mV past the
+  target. The write error is 0.70 mV at ss (single run) and 1.01 mV at sf (CI, commit
+  f34e83b).
 - T5: the whole circuit tracks at -64.3 to -70.8 dB over the five corners on the extracted
   core with the bias cell. The drawn core alone with bench bias currents reads -56.0 to
   -62.5 dB over the five corners (``core`` bench, extracted), and -56.8 dB worst over 30

@@ -9,7 +9,6 @@ CORE_AREA = 36.5 * 68.2          # drawn core, um2
 CI_BLOCK = 33.0 * 33.0           # the 2 x 2 block of Ci units inside it, um2
 MIM_MARGIN = 1.0                 # plate spacing around each capacitor, um
 RESISTOR_SPACING = 3.0           # res_high_po bodies side by side, times their width
-SEQUENCER_CELLS = 2.0            # placed standard-cell area over cell area
 
 CORE_FILES = ["hold_cell", "write_source", "umatrim_core"]
 BLOCK_FILES = ["buffer", "comparator", "bias"]
@@ -33,7 +32,7 @@ def devices(name):
     return gate, plate, body
 
 
-def main(sequencer_cell_area):
+def main(sequencer_die_area):
     # The drawn core sets the ratio of laid-out area to gate area for the MOS devices.
     core_gate = sum(devices(name)[0] for name in CORE_FILES)
     ratio = (CORE_AREA - CI_BLOCK) / core_gate
@@ -41,12 +40,12 @@ def main(sequencer_cell_area):
     for name in BLOCK_FILES:
         gate, plate, body = devices(name)
         rows.append((name, gate * ratio + plate + body))
-    rows.append(("sequencer and write control", sequencer_cell_area * SEQUENCER_CELLS))
+    rows.append(("sequencer (flow's die)", sequencer_die_area))
     total = sum(area for _, area in rows)
 
     print(f"# made by doc/estimate_area.py: MOS gate area times {ratio:.2f} (the drawn core's "
-          "ratio), MIM plates with 1 um margins, resistor bodies at 3 widths a pitch, standard "
-          f"cells at {SEQUENCER_CELLS:.0f} times their cell area")
+          "ratio), MIM plates with 1 um margins, resistor bodies at 3 widths a pitch, the "
+          "sequencer's die from the OpenROAD flow")
     for name, area in rows:
         print(f"{name:28s} {area:8.0f} um2")
     print(f"{'whole IP':28s} {total:8.0f} um2 (about {total ** 0.5:.0f} um square)")
@@ -54,5 +53,5 @@ def main(sequencer_cell_area):
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
-        sys.exit("usage: estimate_area.py SEQUENCER_CELL_AREA_UM2")
+        sys.exit("usage: estimate_area.py SEQUENCER_DIE_AREA_UM2")
     main(float(sys.argv[1]))

@@ -131,12 +131,19 @@ simulation with `signoff sim` at the corner named.
 - **Slow-ramp lag of 0.5 to 1 us.** High-impedance single-ended nodes integrate on a slow
   ramp. Each stage has a diode, own and cross-coupled load, and a pbias-ratioed gain stage
   that gave 2.5 mV of offset became a mirror stage.
-- **Lag is still 237 ns at tt** (199 to 314 ns over the corners, fine ramp) against the
-  100 ns budget, and it is open. The offset resize cut the fold current to about I_B/4 a
-  side, so a large overdrive now starves one fold branch and the coarse-ramp lag rose from
-  157 to 274 ns at tt. A retune with the first cut's folding ratio and cross-coupled loads
-  reached 262 ns at ss but with 2.32 mV of offset and 3.89 uA, and extra load units added
-  enough fold-node capacitance to be slower still. The sequencer takes the lag instead.
+- **Fine-ramp lag of 237 ns at tt** (199 to 314 ns over the corners) against the 100 ns
+  budget. A retune with the first cut's folding ratio reached only 262 ns at ss with 2.32 mV
+  of offset. The later stages ran 40 to 80 nA units whose cross-coupled loads swung near a
+  rail at the held overdrive. Leaner loads at twice the current density, a tailed lvt gain
+  stage and a 3 I_B tail bring it to 85.8 ns at tt (89.7 to 114.3 ns at the other corners),
+  with 1.38 mV of offset sigma over 30 samples and 5.29 uA (comparator and `cmp_offset`
+  benches, attempt 3 of "Comparator fine-ramp lag").
+- **comp toggled after done with the gain stage's tail on nbias.** That tail collapses
+  whenever out2 is low. Its kick of 2.4 mV on nbias at each edge (a scratch copy of the
+  comparator bench) moved vout enough to flip comp every 0.96 us in the 1.1 to 1.4 V writes
+  at tt (write bench). The tail has its own reference now. The input tail left nbias as well,
+  because there the bias cell's single reference devices put the fold current only 2.2 sigma
+  from zero, against 4.3 sigma on local stacks (scratch operating points, 60 seeds at tt).
 - **Offset spread of 4.3 mV sigma.** A split by device group (`cmp_offset`, which shifts each
   device's threshold by 1 mV and servoes the trip point) gave folding sources 3.2 mV, second
   stage 2.5 mV, input pair 1.0 mV and loads 1.0 mV over 30 samples at tt. Folding sources as

@@ -1,0 +1,212 @@
+# Umatrim datasheet
+
+Umatrim stores one trim voltage for a SKY130 microcontroller's clock oscillator and bias
+blocks. The value is charge on a 2 pF MIM capacitor Ci, the Miller capacitor of a
+subthreshold common-source amplifier whose pfet_01v8 input sits on VDD, so the stored value
+is VDD minus the output and the output follows the supply. A write is closed-loop. A
+continuous-time comparator watches the buffered output and stops a subthreshold charging
+current the moment the output crosses the target, so injection, amplifier and buffer offset
+fall inside the loop. A SystemVerilog sequencer runs each write and refreshes the value from
+the target at a fixed interval.
+
+```
+ vtarget ─────────────────────────────┐
+                               ┌──────▼───────┐  comp = vout > vtarget
+              ┌───────────────▶│ comparator   ├──────────────┐
+              │ vout           └──────────────┘              ▼
+        ┌─────┴──────┐  out    ┌────────────────────────┐  ┌────────────────┐◀ clk rst_n
+  vout ◀┤ buffer     │◀────────┤ umatrim_core           │◀─┤ write control  │◀ write refresh_en
+        │ 5 pF load  │         │ hold_cell, write_source│  │ kit gates + SV │▶ busy done error
+        └────────────┘         └────────────────────────┘  └────────────────┘
+                        bias (constant-gm, start-up) feeds every block
+```
+
+## Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | one supply for the analog blocks and the logic |
+| vtarget | analog in | target of a write, 0.70 to 1.40 V, from a DAC or a pad (tested through 10 kohm) |
+| vout | analog out | trim output, 5 pF load |
+| clk | in | 4 MHz sequencer clock |
+| rst_n | in | asynchronous reset, active low; every switch opens and every output falls within one gate delay |
+| write | in | a rising edge requests a write; a strobe of any width is latched |
+| refresh_en | in | high lets the timer refresh the value every 4096 cycles (1.02 ms) |
+| busy | out | a write or a refresh is in progress |
+| done | out | the last write finished; it stays high through a refresh unless the refresh has to go coarse |
+| error | out | the last write or refresh timed out |
+
+vtarget is read at the end of every write and refresh, so it must be held while refresh_en is
+high. The stored value is VDD-referenced, but a refresh writes vout back to vtarget as it is
+then. With refresh on, vout follows VDD between refreshes and returns to vtarget at each
+refresh, so a host that wants the output to follow VDD must either give a VDD-referenced
+target or keep refresh_en low.
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | 0 to 70 C |
+| Target | 0.70 to 1.40 V |
+| Output load | 5 pF |
+| Clock | 4 MHz, 1 ns edges |
+
+## Write sequence
+
+A rising edge on write sets a request latch, which a three-flop synchroniser passes to the
+state machine. Strobes up to about four clock cycles apart are taken as one request, and a
+request during a write or a refresh restarts it. comp reaches the state machine through a
+two-flop synchroniser, and each phase acts on it only from its fourth cycle, but the
+write-control gates stop the up and down currents on comp itself, a gate delay after the trip.
+
+| State | Action | Ends | Timeout |
+|---|---|---|---|
+| RESET | reset switch closed, the amplifier becomes a diode and out = fg | 16 cycles (4 us) | |
+| DECIDE | read comp | next cycle | |
+| COARSE | coarse current toward the target (0.1 V/us up, 0.05 V/us down), gated by comp | comp reads the other side | 80 cycles, error |
+| STEP_BACK | after an upward coarse phase, coarse down, gated | comp reads below | 16 cycles, error |
+| FINE | fine up (about 2.5 mV/us), gated | comp reads above: done | 80 cycles, error |
+| DONE | hold; with refresh_en high the timer runs | write request, or 4096 cycles | |
+| REFRESH | fine down, gated, when the value drifted above the target | comp reads below, then FINE | 80 cycles |
+
+A refresh starts from DONE without RESET. DECIDE then picks REFRESH (above the target) or FINE
+(below it), and the write ends from below as every write does. If a fine phase of a refresh
+runs out, as after a supply step of 100 mV, done falls and the refresh goes on through DECIDE,
+COARSE, STEP_BACK and FINE, still without RESET.
+
+The state is coded in four bits with every legal code of even weight, and each state that
+drives a current or the reset switch lies two bits or more from IDLE and DONE. One wrong bit
+gives an odd code, which drives nothing and ends in IDLE with error set.
+
+## Performance
+
+The figures come from `.ci/run` on a fresh clone of commit f34e83b, which ran `signoff run` on
+`signoff/umatrim.toml` at the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high R and C), ff
+(1.98 V, 70 C, low R and C), sf (1.62 V, 0 C) and fs (1.98 V, 70 C). In that run the write
+bench timed out at tt, ss, ff and fs, because its time limit of 25 minutes did not allow for
+the replay of the routed sequencer on a loaded machine. The limit is now 60 minutes, and the
+whole of CI has not been run again since. Rows marked "single run" come from `signoff sim` of
+one bench at one corner on the same design, named in the last column. "Extracted core" means
+the core's extracted netlist (capacitance only) with the bias, comparator, buffer and kit
+gates as schematics with estimated wire loads.
+
+| Row | Limit | Figure | Worst corner | Source and run |
+|---|---|---|---|---|
+| Pattern writes that fail (9 writes, 0.70 to 1.40 V and back) | 0 | 0 | sf (CI), ss (single run) | extracted core, CI and `write --corner ss` |
+| Systematic write error over 0.7 to 1.4 V | at most 2 mV | 1.01 mV at sf, 0.70 mV at ss | sf | extracted core, CI (sf) and `write --corner ss` |
+| Write-error sigma, 30 fixed-seed samples | at most 3 mV | see CI log (not finished when this was written) | tt | extracted core |
+| Full-scale write from reset | at most 40 us | 27.5 us at ss, 23.3 us at sf | ss | extracted core, `write --corner ss` and CI (sf) |
+| Droop over 100 us at 70 C | at most 2 mV | 0.068 mV | ff | extracted core, CI |
+| Change in VDD minus the output per change in VDD | at most -40 dB | -64.4 dB (tt, ss, ff, sf; fs not finished) | ss | extracted core, CI |
+| Supply current while writing, tt | at most 20 uA | not measured at tt on this design; 17.2 uA at ss (12.3 analog, 4.9 sequencer) and 17.1 uA at sf (13.3 and 3.8) | | extracted core and routed sequencer on transistors |
+| Buffer phase margin into 5 pF | at least 55 deg | 61.2 deg | ff | schematic, CI |
+| Hold-cell loop phase margin | at least 45 deg | 77.3 deg | sf | extracted core, CI |
+| Bias settling after the supply ramp | at most 10 us | 1.70 us | ff, 1 us ramp | schematic, loaded by the blocks, CI |
+| Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 5.19 uV, an estimate from .noise | tt | extracted core, CI |
+| Model against transistors on write error | at most 1 mV | 0.139 mV | sf | model, `make model-report` on commit f34e83b |
+| Droop over 1 ms at 70 C (stretch) | at most 5 mV | 0.683 mV | ff | model, leakage from the extracted core, `make model-report` |
+| Sequencer testbench failures | 0 | 0 of 1260 checks | | RTL, `signoff sim ... flow logic` on commit f34e83b |
+| Unknown sequencer outputs after reset | 0 | 0 | | RTL in Icarus, same run |
+| Routing and DRC violations of the sequencer | 0 | 0 | | OpenROAD flow, same run |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 18.62 ns | slow | OpenSTA on the routed netlist, same run |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.101 ns | fast | OpenSTA on the routed netlist, same run |
+| Routed sequencer against its RTL on transistors (own row) | 0 cycles | 0 of 83 (ss), 0 of 76 (sf) | | routed netlist on transistors, CI (sf) and `write --corner ss` |
+| Error after a refresh that follows a 100 mV supply step (own row) | at most 2 mV | 1.30 mV at ff, 1.16 mV at tt | ff | extracted core, `refresh --corner ff` and `--corner tt` on the comparator before its lag resize |
+| RESET entered during that refresh (own row) | 0 | 0 | | same runs |
+| Low trim after a supply fall, 30 samples (own row) | at most -40 dB | see CI log (not finished when this was written) | tt | extracted core |
+
+The drawn core's own configuration (`signoff/umatrim_core.toml`, DRC, LVS, the supply row on the
+core alone and the coupling rows) has not changed since its last green CI run and is in the
+same CI log.
+
+## Supply current
+
+The write bench measures the analog current while busy on the extracted core, and replays the
+routed sequencer alone on the kit's transistors from the same record for its share. The split
+by block is from the block benches at tt (`signoff sim signoff/umatrim.toml comparator bias_op
+core_hold buffer --corner tt`, commit f34e83b).
+
+| Part | Current at tt | Source |
+|---|---|---|
+| Bias | 1.48 uA | bias_op, schematic |
+| Hold cell, replica and write source | 2.07 uA | core_hold, extracted core |
+| Comparator | 5.29 uA (the larger of its two held states) | comparator bench, schematic |
+| Buffer | 5.41 uA | buffer bench, schematic |
+| Analog devices while writing | 14.28 uA | write bench at tt, before the held-strobe change of the sequencer |
+| Routed sequencer while busy | 4.9 uA at ss, 3.8 uA at sf; not measured at tt | replay in the write bench |
+
+The sum at tt was not measured on this design, because the CI run's write bench timed out
+there. With the sequencer's share at ss, the estimate is about 19 uA against the
+specification's 20 uA. The 35 flip-flops of the sequencer are clocked throughout a write, and
+the refresh timer's 12 of them are held still but still clocked.
+
+## Write error as measured
+
+The model bench measures each term of the write error from short block benches at the same
+corner and compares their sum with three writes of the whole IP on transistors. The table is
+from `make model-report` on commit f34e83b (model, the core extracted and the other blocks
+schematic, errors in mV).
+
+| Corner | Target (V) | Offset | Comparator lag | Buffer lag | Recovery | Pedestal | Model | Transistors |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.70 | +0.003 | +0.206 | +0.190 | +0.258 | +0.049 | +0.706 | +0.695 |
+| tt | 1.05 | +0.003 | +0.226 | +0.256 | +0.258 | +0.049 | +0.793 | +0.783 |
+| tt | 1.40 | +0.002 | +0.257 | +0.249 | +0.258 | +0.049 | +0.815 | +0.791 |
+| ss | 0.70 | -0.056 | +0.189 | +0.227 | +0.219 | +0.028 | +0.606 | +0.698 |
+| ss | 1.05 | -0.043 | +0.205 | +0.232 | +0.219 | +0.028 | +0.640 | +0.715 |
+| ss | 1.40 | -0.033 | +0.231 | +0.224 | +0.219 | +0.028 | +0.670 | +0.728 |
+| ff | 0.70 | +0.056 | +0.252 | +0.213 | +0.306 | +0.065 | +0.892 | +0.881 |
+| ff | 1.05 | +0.044 | +0.281 | +0.225 | +0.306 | +0.065 | +0.921 | +0.895 |
+| ff | 1.40 | +0.035 | +0.321 | +0.285 | +0.306 | +0.065 | +1.011 | +0.964 |
+| sf | 0.70 | -0.025 | +0.241 | +0.301 | +0.307 | +0.044 | +0.868 | +1.007 |
+| sf | 1.05 | -0.019 | +0.267 | +0.299 | +0.307 | +0.044 | +0.898 | +0.869 |
+| sf | 1.40 | -0.014 | +0.305 | +0.290 | +0.307 | +0.044 | +0.932 | +0.888 |
+| fs | 0.70 | +0.036 | +0.182 | +0.168 | +0.224 | +0.056 | +0.666 | +0.665 |
+| fs | 1.05 | +0.028 | +0.201 | +0.169 | +0.224 | +0.056 | +0.679 | +0.669 |
+| fs | 1.40 | +0.022 | +0.224 | +0.222 | +0.224 | +0.056 | +0.748 | +0.747 |
+
+The comparator's offset and lag and the buffer's lag put the trip above the target, and the
+hold's recovery and the pedestal add to it once the current stops, so the error keeps one sign.
+
+## Model records
+
+The model's write error over 64 targets from 0.70 to 1.40 V, with the comparator's noise at
+the trip added as a seeded random term, and drift records in hold at 70 C without refresh, are
+in `doc/results/model_report.txt`. Both are model figures. Without refresh the output rises
+about 0.6 mV per millisecond from fg's leakage, so the refresh timer's 1.02 ms keeps the
+drift between refreshes under a millivolt.
+
+![Model write-error histograms](model_histograms.png)
+
+![Model drift records at 70 C](model_drift.png)
+
+## Area
+
+The drawn core measures 36.5 um by 68.2 um (2490 um2), of which Ci takes about 33 um by
+33 um. The other blocks are not drawn. `doc/estimate_area.py` scales their gate area by the
+drawn core's ratio of laid-out area to gate area, adds the MIM plates and resistor bodies, and
+takes the sequencer from the flow's placed area:
+
+```
+# made by doc/estimate_area.py: MOS gate area times 4.95 (the drawn core's ratio), MIM plates with 1 um margins, resistor bodies at 3 widths a pitch, the sequencer's die from the OpenROAD flow
+umatrim_core (drawn)             2489 um2
+buffer                           3899 um2
+comparator                       2620 um2
+bias                             1382 um2
+sequencer (flow's die)           5306 um2
+whole IP                        15696 um2 (about 125 um square)
+```
+
+![Core layout](umatrim_core_layout.png)
+
+## Deviations from the plan
+
+- The hold cell is a pfet_01v8 input on VDD with an NMOS self-cascode load from nbias, the
+  PMOS-input cell of the floating-gate memory ("A High-Resolution Nonvolatile Analog Memory
+  Cell", section IV). The specification's wording describes an NMOS-input cell, which holds a
+  ground-referenced value and does not track VDD.
+- The comparator and the buffer fold an nfet_01v8_lvt pair into NMOS loads instead of a
+  five-transistor OTA, because a pfet_01v8 mirror leaves no input headroom at 1.62 V.
+- The buffer has a second input pair of pfet_01v8, which takes over below about 0.5 V, so a
+  low trim written at 1.98 V can be held at 1.62 V.
