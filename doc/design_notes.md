@@ -182,6 +182,11 @@ simulation with `signoff sim` at the corner named.
   input with the closing edge, and 87 of 160 cycles differed from the RTL. OpenSTA gives that
   path 0.32 ns of hold slack at the fast Liberty. With trtol = 3 the steps there are 50 to
   80 ps and every cycle matches, for 1.7 times the time points. The replay runs with trtol = 3.
+- **The sequencer's current depends on the step at its edges.** Over a 36-cycle window at tt it
+  read 2.147, 2.103, 2.034 and 2.029 uA at trtol = 7, 3, 1 and 0.3 (the netlist before the
+  refresh and the latch), while a 5 ns or 1 ns ceiling in place of 50 ns moved it by 0.2 % at
+  most. The replay keeps trtol = 3, which reads the current 3.7 % high, on the safe side of
+  the supply row, for 0.6 times the time points of trtol = 1.
 - **The bench's write strobe rises on a clock edge.** The write and clock sources share their
   edge times, so the RTL in d_cosim takes both at one time point and sees the request at that
   edge (its RESET starts two cycles later). The netlist would sample it through its own
