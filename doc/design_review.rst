@@ -259,9 +259,9 @@ runs were made on a checkout of it with only the named bench or setting added.
        buffer, and its phase lines are compared with the RTL's in every replayed cycle.
        The state code keeps one wrong bit from selecting a phase (review of the
        sequencer's change, L1).
-     - Row ``gate_mismatches`` at every corner, ``tests/test_replay.py``, one replay
-       with a step ceiling of 0.2 ns against the bench's 50 ns, and the state-slip case
-       of the sequencer's testbench.
+     - Row ``gate_mismatches`` at every corner, ``tests/test_replay.py``, replays at tt
+       and ff with ngspice's trtol at 0.3 against 1 (on the netlist before the refresh
+       and the latch), and the state-slip case of the sequencer's testbench.
 
 Results of the first cut's review
 ---------------------------------
@@ -289,10 +289,17 @@ coarse write and is not kept.
   0.34 V, and at 1.98 V and 0 C with it near 1.76 V, gives -0.0021 to +0.0013 (-53.7 dB
   worst).
 - T6: 11.8 uA of analog current while writing at tt (9.9 uA at ss, 14.9 uA at ff).
-  With the routed sequencer's 2.14 uA from the replay, the supply current while writing is
-  13.96 uA at tt (12.22 uA at ss with 2.31 uA), from single runs of the write bench.
+  With the routed sequencer of the first flow run (18 flip-flops, before the refresh and
+  the latch) the sequencer drew 2.03 uA at tt, 2.30 uA at ss and 2.41 uA at ff (single
+  replays). The sequencer as built (35 flip-flops) draws 4.91 uA at ss (single run of the
+  write bench, 17.2 uA in all) and 3.77 uA at sf (CI, commit f34e83b, 17.1 uA in all). The
+  sum at tt has not been read on it.
 - T8: the replay found no cycle in which the routed netlist's phase lines differ from the
-  RTL's, in 161 cycles at tt and 100 at ss (single runs of the write bench).
+  RTL's: on the first flow run in 161 cycles at tt, 100 at ss and 160 at ff, and on the
+  sequencer as built in 83 cycles at ss and 76 at sf. With ngspice's default trtol of 7 it
+  found 87 at ff, where one 230 ps step across a clock edge let the second synchroniser stage
+  take the request a cycle early. With trtol at 0.3 against 1 the counts stayed at zero and
+  the sequencer's current moved by -0.4 % at tt and -0.6 % at ff. The bench runs trtol 3.
 
 Crossed corners
 ---------------
