@@ -95,17 +95,17 @@ gates as schematics with estimated wire loads.
 |---|---|---|---|---|
 | Pattern writes that fail (9 writes, 0.70 to 1.40 V and back) | 0 | 0 | sf (CI), ss (single run) | extracted core, CI and `write --corner ss` |
 | Systematic write error over 0.7 to 1.4 V | at most 2 mV | 1.01 mV at sf, 0.70 mV at ss | sf | extracted core, CI (sf) and `write --corner ss` |
-| Write-error sigma, 30 fixed-seed samples | at most 3 mV | see CI log (not finished when this was written) | tt | extracted core |
+| Write-error sigma, 30 fixed-seed samples | at most 3 mV | not read: the CI run had not reached it when this was written | tt | extracted core |
 | Full-scale write from reset | at most 40 us | 27.5 us at ss, 23.3 us at sf | ss | extracted core, `write --corner ss` and CI (sf) |
 | Droop over 100 us at 70 C | at most 2 mV | 0.068 mV | ff | extracted core, CI |
-| Change in VDD minus the output per change in VDD | at most -40 dB | -64.4 dB (tt, ss, ff, sf; fs not finished) | ss | extracted core, CI |
+| Change in VDD minus the output per change in VDD | at most -40 dB | -64.4 dB | ss | extracted core, CI |
 | Supply current while writing, tt | at most 20 uA | not measured at tt on this design; 17.2 uA at ss (12.3 analog, 4.9 sequencer) and 17.1 uA at sf (13.3 and 3.8) | | extracted core and routed sequencer on transistors |
 | Buffer phase margin into 5 pF | at least 55 deg | 61.2 deg | ff | schematic, CI |
 | Hold-cell loop phase margin | at least 45 deg | 77.3 deg | sf | extracted core, CI |
 | Bias settling after the supply ramp | at most 10 us | 1.70 us | ff, 1 us ramp | schematic, loaded by the blocks, CI |
 | Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 5.19 uV, an estimate from .noise | tt | extracted core, CI |
-| Model against transistors on write error | at most 1 mV | 0.139 mV | sf | model, `make model-report` on commit f34e83b |
-| Droop over 1 ms at 70 C (stretch) | at most 5 mV | 0.683 mV | ff | model, leakage from the extracted core, `make model-report` |
+| Model against transistors on write error | at most 1 mV | 0.139 mV | sf | model against extracted-core writes, CI (and `make model-report`) |
+| Droop over 1 ms at 70 C (stretch) | at most 5 mV | 0.683 mV | ff | model, leakage from the extracted core, CI (and `make model-report`) |
 | Sequencer testbench failures | 0 | 0 of 1260 checks | | RTL, `signoff sim ... flow logic` on commit f34e83b |
 | Unknown sequencer outputs after reset | 0 | 0 | | RTL in Icarus, same run |
 | Routing and DRC violations of the sequencer | 0 | 0 | | OpenROAD flow, same run |
@@ -114,11 +114,11 @@ gates as schematics with estimated wire loads.
 | Routed sequencer against its RTL on transistors (own row) | 0 cycles | 0 of 83 (ss), 0 of 76 (sf) | | routed netlist on transistors, CI (sf) and `write --corner ss` |
 | Error after a refresh that follows a 100 mV supply step (own row) | at most 2 mV | 1.30 mV at ff, 1.16 mV at tt | ff | extracted core, `refresh --corner ff` and `--corner tt` on the comparator before its lag resize |
 | RESET entered during that refresh (own row) | 0 | 0 | | same runs |
-| Low trim after a supply fall, 30 samples (own row) | at most -40 dB | see CI log (not finished when this was written) | tt | extracted core |
+| Low trim after a supply fall, 30 samples (own row) | at most -40 dB | not read: the CI run had not finished it when this was written | tt | extracted core |
 
-The drawn core's own configuration (`signoff/umatrim_core.toml`, DRC, LVS, the supply row on the
-core alone and the coupling rows) has not changed since its last green CI run and is in the
-same CI log.
+The drawn core's own configuration (`signoff/umatrim_core.toml`: DRC, LVS, the supply row on the
+core alone and the coupling rows) has not changed since its last green CI run (commit 51266b3),
+and the CI run of commit f34e83b had not reached it when this was written.
 
 ## Supply current
 
