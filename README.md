@@ -38,7 +38,8 @@ error split into its terms per corner, the model's histograms and drift records,
 
 The last whole CI run (`.ci/run` on a fresh clone of commit f34e83b) did **not** pass. Its
 write bench timed out at tt, ss, ff and fs, because the bench's 25-minute limit did not allow
-for the replay of the routed sequencer on transistors on a loaded machine. The limit is now
+for the replay of the routed sequencer on transistors on a loaded machine, and the other 15
+of its 21 spec items passed. The limit is now
 60 minutes, and CI has not been run again since. On that design the write bench met every row
 at sf in CI and at ss in a single run, and the supply current while writing was not measured
 at tt.
