@@ -115,19 +115,20 @@ def input_edges(record, name, rises):
 def windows(record, rises):
     """The spans of the record that are replayed.
 
-    The whole record costs about 1.6 s of CPU a clock cycle. The replay takes the first
-    write from power-on, then the shortest writes that add a phase-line state the RTL drives
-    somewhere in the record, each with LEAD cycles ahead and TRAIL after. A later window starts
-    with rst_n low for RESET cycles, because the RTL's DONE and the reset's IDLE drive no phase
-    line and both answer a request with RESET.
+    The replay costs about 5 s of CPU a clock cycle. It takes the writes that between them
+    drive every phase-line state that the RTL drives somewhere in the record: each time the
+    write that adds the most states not yet taken, the shortest of those that add as many, with
+    LEAD cycles ahead and TRAIL after (the first write from power-on). A window after the record's
+    start begins with rst_n low for RESET cycles, because the RTL's DONE and the reset's IDLE
+    drive no phase line and both answer a request with RESET.
     """
     period = float(np.median(np.diff(rises)))
     busy = busy_intervals(record)
     found = [patterns(record, rises, start, stop) for start, stop in busy]
-    chosen, covered = [0], set(found[0])
+    chosen, covered = [], set()
     while missing := set().union(*found) - covered:
-        pick = min((index for index in range(len(busy)) if found[index] & missing),
-                   key=lambda index: busy[index][1] - busy[index][0])
+        pick = max(range(len(busy)), key=lambda index: (len(found[index] & missing),
+                                                        busy[index][0] - busy[index][1], -index))
         chosen.append(pick)
         covered |= found[pick]
 

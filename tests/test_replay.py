@@ -13,6 +13,7 @@ RESET = (0, 0, 0, 1)
 COARSE_UP = (1, 0, 1, 0)
 COARSE_DOWN = (0, 1, 1, 0)
 FINE = (1, 0, 0, 0)
+FINE_DOWN = (0, 1, 0, 0)
 
 
 def record_of(states, writes=(), comp_edges=(), clock_offset=0.5e-9):
@@ -164,9 +165,10 @@ def test_pwl_ramps_are_centred_and_one_edge_long():
 
 
 # WINDOWS
-def pattern_record():
-    """Three writes: one downward, one long upward, one short upward."""
-    down = [RESET] * 4 + [COARSE_DOWN] * 3 + [FINE] * 3
+def pattern_record(fine_down=True):
+    """Three writes: one downward, one long upward, one short upward. With fine_down, only the
+    downward write drives the fine-down state."""
+    down = [RESET] * 4 + [COARSE_DOWN] * 3 + [FINE_DOWN if fine_down else FINE] * 3
     long_up = [RESET] * 4 + [COARSE_UP] * 8 + [COARSE_DOWN] * 2 + [FINE] * 3
     short_up = [RESET] * 4 + [COARSE_UP] * 2 + [COARSE_DOWN] * 2 + [FINE] * 3
     states, writes = [IDLE] * 3, []
@@ -176,7 +178,18 @@ def pattern_record():
     return record_of(states, writes=writes), writes
 
 
-def test_windows_take_the_first_write_and_the_shortest_that_adds_a_state():
+def test_one_write_with_every_state_is_the_only_window():
+    record, writes = pattern_record(fine_down=False)
+    rises = replay.clock_edges(record)
+    spans = replay.windows(record, rises)
+    assert len(spans) == 1
+    third = writes[2][0] + 2
+    assert spans[0].first == third - replay.LEAD and spans[0].reset
+    assert spans[0].end == third + writes[2][1] + replay.TRAIL
+    assert spans[0].start - spans[0].offset == pytest.approx(0.0, abs=1e-15)
+
+
+def test_windows_take_the_write_that_adds_most_states_then_the_one_that_adds_the_rest():
     record, writes = pattern_record()
     rises = replay.clock_edges(record)
     spans = replay.windows(record, rises)
