@@ -147,10 +147,13 @@ Second review
      - Refresh after a supply change with a ground-referenced vtarget ends in a
        timeout with a corrupted output.
      - high
-     - Not built yet. The refresh must continue through DECIDE and COARSE without
-       RESET when a fine phase times out, and the ports must state whether vtarget
-       follows VDD.
-     - Pending (``refresh``).
+     - A refresh whose fine phase runs out goes on through DECIDE, COARSE, STEP_BACK
+       and FINE without RESET, with done low. The datasheet's ports table says that
+       vtarget is read at every refresh, so a host that wants the output to follow VDD
+       gives a VDD-referenced target or keeps refresh_en low.
+     - The transistor bench ``refresh`` (a 100 mV supply step, the unchanged target)
+       with its rows ``refresh_error`` and ``refresh_without_reset`` at every corner,
+       and the timeout cases of the sequencer's testbench (``logic_bench``).
    * - S4
      - The supply-current row leaves out the sequencer, so 17.5 to 20 uA of simulated
        current passes while the circuit draws more than 20 uA.

@@ -29,7 +29,7 @@ def main(record_path, output="doc/write_tt.png"):
     whole.set_xlabel("time (us)")
     whole.set_ylabel("V")
     whole.set_title("Write pattern at tt, extracted core")
-    whole.legend(loc="lower right", fontsize=8)
+    whole.legend(loc="upper center", fontsize=8)
 
     errors = [write.error * 1e3 for write in writes]
     detail.plot([write.target for write in writes], errors, "o", ms=4)
