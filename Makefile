@@ -9,7 +9,7 @@ FLOW_WORK := build/flow
 FLOW_DONE := $(FLOW_WORK)/finished
 GATES     := $(FLOW_WORK)/umatrim_seq.spice
 
-.PHONY: all rtl logic layout layout-png flow test pytest signoff demo sweeps crossed times model-report clean
+.PHONY: all rtl logic layout layout-png flow power test pytest signoff demo sweeps crossed times model-report clean
 
 all: rtl layout flow
 
@@ -57,6 +57,15 @@ $(FLOW_DONE): rtl/umatrim_seq.sv flow/config.mk flow/constraint.sdc
 # The routed netlist on the kit's transistors, for the write bench's replay
 $(GATES): $(FLOW_DONE) $(SEQUENCER) flow/netlist.py
 	python3 flow/netlist.py $(FLOW_WORK)/results/sky130hd/umatrim_seq/base $(SEQUENCER) $@
+
+# POWER
+# The flow's own power report over the busy intervals of a write record, a cross-check of the
+# sequencer current that the write bench measures on transistors. It takes the flow's results
+# as they are, so that it never starts a flow run.
+POWER_RECORD ?= build/write_tt.txt
+
+power:
+	python3 -m flow.power $(POWER_RECORD) --out doc/results/power.txt
 
 # TESTS
 test: pytest signoff
