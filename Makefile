@@ -62,7 +62,7 @@ $(GATES): $(FLOW_DONE) $(SEQUENCER) flow/netlist.py
 # The flow's own power report over the busy intervals of a write record, a cross-check of the
 # sequencer current that the write bench measures on transistors. It takes the flow's results
 # as they are, so that it never starts a flow run.
-POWER_RECORD ?= build/write_tt.txt
+POWER_RECORD ?= build/signoff/umatrim/spec/write/tt/write.txt
 
 power:
 	python3 -m flow.power $(POWER_RECORD) --out doc/results/power.txt

@@ -18,6 +18,7 @@ RESULTS = Path("build/flow/results/sky130hd/umatrim_seq/base")
 WORK = Path("build/power")
 KIT = "sky130A/libs.ref/sky130_fd_sc_hd"
 LIBERTY = f"{KIT}/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+LIBERTY_VDD = 1.80
 MODELS = [f"{KIT}/verilog/primitives.v", f"{KIT}/verilog/sky130_fd_sc_hd.v"]
 COLUMNS = ["vdd", "busy", *(f"seq_{name}" for name in replay.INPUTS)]
 GROUPS = ["internal", "switching", "leakage", "total"]
@@ -32,6 +33,14 @@ class PowerError(RuntimeError):
 
 
 # STIMULUS
+def supply(record):
+    """The record's steady supply, which must be the Liberty's."""
+    vdd = replay.supply(record)
+    if abs(vdd - LIBERTY_VDD) > 0.01:
+        raise PowerError(f"the record's supply is {vdd:.3f} V, and the Liberty's {LIBERTY_VDD:.2f} V")
+    return vdd
+
+
 def stimulus(record, rises):
     """{input: (level at the record's start, [(time in ps, new level), ...])}.
 
@@ -216,7 +225,7 @@ def main():
             raise PowerError(f"missing {', '.join(missing)}")
 
         record = load(args.record, COLUMNS)
-        vdd = replay.supply(record)
+        vdd = supply(record)
         rises = replay.clock_edges(record)
         period = float(np.median(np.diff(rises)))
         intervals = replay.busy_intervals(record)

@@ -111,3 +111,11 @@ def test_report_totals_known_answer():
 def test_a_missing_or_garbled_report_raises(text):
     with pytest.raises(power.PowerError):
         power.report_totals(text)
+
+
+def test_a_record_off_the_liberty_supply_fails():
+    record = record_of()
+    assert power.supply(record) == pytest.approx(1.8)
+    record["vdd"] = np.full_like(record["vdd"], 1.62)
+    with pytest.raises(power.PowerError):
+        power.supply(record)

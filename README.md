@@ -73,7 +73,7 @@ everything that failed stands in `signoff/pending`.
 | `make sweeps` | the design-review runs (write-source rates, reset, comparator and buffer common-mode sweeps), printed to `doc/results` |
 | `make crossed` | each block's shortest bench at the crossed corners of `sweeps/crossed.toml`, printed to `doc/results/crossed.txt` |
 | `make times` | one timed run of each row bench at tt, printed to `doc/results/times.txt` |
-| `make power` | the flow's power report on the routed sequencer over the busy intervals of the tt write record (`build/write_tt.txt`), printed to `doc/results/power.txt` |
+| `make power` | the flow's power report on the routed sequencer over the busy intervals of the tt write record that `make test` leaves, printed to `doc/results/power.txt` |
 | `make logic` | runs the sequencer's testbench and its reset test in Icarus, with their logs in `build/logic` |
 | `make model-report` | the model and drift benches at every corner, then the model's write-error histograms and drift records, into `doc/results/model_report.txt`, `doc/model_histograms.png` and `doc/model_drift.png` |
 
