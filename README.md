@@ -36,18 +36,14 @@ Every row of the specification, the project's own rows and the source and run of
 are in the datasheet, `doc/datasheet.md`, with the supply current split by block, the write
 error split into its terms per corner, the model's histograms and drift records, and the area.
 
-The last whole CI run (`.ci/run` on a fresh clone of commit f34e83b) did **not** pass. Its
-write bench timed out at tt, ss, ff and fs, because the bench's 25-minute limit did not allow
-for the replay of the routed sequencer on transistors on a loaded machine, and the other 15
-of its 21 spec items passed. The limit is now
-60 minutes, and CI has not been run again since. On that design the write bench met every row
-at sf in CI and at ss in a single run, and the supply current while writing was not measured
-at tt.
+The last whole CI run (`.ci/run` on a fresh clone of commit 7aa6384) ended both
+configurations in SIGNOFF PASS, with every row of the specification met and `signoff/pending`
+empty.
 
 ![Write pattern at tt](doc/write_tt.png)
 
-The plot is drawn by `doc/plot_write.py` from the tt record of an earlier CI run (commit
-51266b3), before the comparator's lag resize, and the layout picture by `make layout-png`
+The plot is drawn by `doc/plot_write.py` from the tt record of the CI run of commit aa7cea4,
+whose write bench is that of the last run, and the layout picture by `make layout-png`
 (`layout/plot_layout.py`) from the GDS.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in
@@ -103,21 +99,13 @@ the flow, and runs
 
 ## CI time
 
-The flow (`make flow`) takes about 2.5 minutes on 2 cores. The replay of the routed sequencer
-(35 flip-flops, 277 cells) adds about 10 CPU-minutes to each corner's write bench (590 s at sf,
-560 s at ss), and the model bench about 3 minutes a corner, with its planted fault as much
-again. The CI run of commit f34e83b, on 8 cores shared with other runs, had not finished its
-spec check after 50 minutes, so CI now needs well over the 30 minutes it aims at.
-
-`.ci/run` on a fresh clone of commit 51266b3 took 27.2 minutes on 8 cores with nothing else
-running (`make test` 1628 s, 203 CPU-minutes). The spec check of `signoff/umatrim.toml` took
-1530 s of that, its planted fault 73 s, and the drawn core's configuration under a minute.
-The cost sits in the whole-circuit benches on the extracted core: the write pattern at five
-corners, 30 mismatch writes, 30 low-trim writes and falls, and the droop and supply benches
-at five corners. On a 2-core machine that is over 100 minutes, close to CI's limit there.
-`doc/results/times.txt` holds one timed run of each row bench at tt from the first cut, on
-the schematic, and has not been redone.
-
-The model bench adds about 2.8 CPU-minutes a corner (its three transistor writes), and its
-planted fault reruns it at every corner, so together they add about 28 CPU-minutes to that
-figure. The drift bench takes 6 s a corner. A CI run with both has not been timed yet.
+`.ci/run` on a fresh clone of commit 7aa6384 took 30.1 minutes on 8 cores with nothing else
+running (`make test` 1699 s, 183 CPU-minutes, the install and the build with the flow under 2 minutes ahead of it). The
+spec check of `signoff/umatrim.toml` took 1337 s, its three planted faults 337 s (the
+stuck comparator reruns the model bench at every corner), and the drawn core's configuration
+under a minute. Summed over its run folders, the spec check spent 65 minutes in the write
+bench (about 6 minutes for the pattern and 7 for the replay of the routed sequencer at each
+corner), 25 in the 30 low-trim samples, 21 in droop, 18 in the 30 mismatch samples, 15 in
+supply, 11 in the model bench, 9 in refresh and the rest in seconds. By that CPU time a 2-core machine needs
+about 95 minutes. `doc/results/times.txt` holds one timed run of each row bench at tt from
+the first cut, on the schematic, and has not been redone.

@@ -81,45 +81,40 @@ gives an odd code, which drives nothing and ends in IDLE with error set.
 
 ## Performance
 
-The figures come from `.ci/run` on a fresh clone of commit f34e83b, which ran `signoff run` on
-`signoff/umatrim.toml` at the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high R and C), ff
-(1.98 V, 70 C, low R and C), sf (1.62 V, 0 C) and fs (1.98 V, 70 C). In that run the write
-bench timed out at tt, ss, ff and fs, because its time limit of 25 minutes did not allow for
-the replay of the routed sequencer on a loaded machine. Its spec check passed the other 15 of
-its 21 items, and its verdict was an error on the six rows of the write bench. The limit is now 60 minutes, and the
-whole of CI has not been run again since. Rows marked "single run" come from `signoff sim` of
-one bench at one corner on the same design, named in the last column. "Extracted core" means
-the core's extracted netlist (capacitance only) with the bias, comparator, buffer and kit
-gates as schematics with estimated wire loads.
+The figures come from `.ci/run` on a fresh clone of commit 7aa6384, which ran `signoff run`
+on `signoff/umatrim.toml` at the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high R and C), ff
+(1.98 V, 70 C, low R and C), sf (1.62 V, 0 C) and fs (1.98 V, 70 C), and on
+`signoff/umatrim_core.toml`. Both ended in SIGNOFF PASS. "Extracted core" means the core's
+extracted netlist (capacitance only) with the bias, comparator, buffer and kit gates as
+schematics with estimated wire loads.
 
 | Row | Limit | Figure | Worst corner | Source and run |
 |---|---|---|---|---|
-| Pattern writes that fail (9 writes, 0.70 to 1.40 V and back) | 0 | 0 | sf (CI), ss (single run) | extracted core, CI and `write --corner ss` |
-| Systematic write error over 0.7 to 1.4 V | at most 2 mV | 1.01 mV at sf, 0.70 mV at ss | sf | extracted core, CI (sf) and `write --corner ss` |
+| Pattern writes that fail (9 writes, 0.70 to 1.40 V and back) | 0 | 0 | every corner | extracted core, CI |
+| Systematic write error over 0.7 to 1.4 V | at most 2 mV | 1.01 mV (0.70 to 1.01 over the corners) | sf | extracted core, CI |
 | Write-error sigma, 30 fixed-seed samples | at most 3 mV | 1.56 mV | tt | extracted core, CI |
-| Full-scale write from reset | at most 40 us | 27.5 us at ss, 23.3 us at sf | ss | extracted core, `write --corner ss` and CI (sf) |
+| Full-scale write from reset | at most 40 us | 27.5 us (17.0 to 27.5) | ss | extracted core, CI |
 | Droop over 100 us at 70 C | at most 2 mV | 0.068 mV | ff | extracted core, CI |
 | Change in VDD minus the output per change in VDD | at most -40 dB | -64.4 dB | ss | extracted core, CI |
-| Supply current while writing, tt | at most 20 uA | not measured at tt on this design; 17.2 uA at ss (12.3 analog, 4.9 sequencer) and 17.1 uA at sf (13.3 and 3.8) | | extracted core and routed sequencer on transistors |
+| Supply current while writing, tt | at most 20 uA | 18.76 uA (14.28 analog, 4.47 sequencer) | tt | extracted core and routed sequencer on transistors, CI |
 | Buffer phase margin into 5 pF | at least 55 deg | 61.2 deg | ff | schematic, CI |
 | Hold-cell loop phase margin | at least 45 deg | 77.3 deg | sf | extracted core, CI |
 | Bias settling after the supply ramp | at most 10 us | 1.70 us | ff, 1 us ramp | schematic, loaded by the blocks, CI |
 | Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 5.19 uV, an estimate from .noise | tt | extracted core, CI |
 | Model against transistors on write error | at most 1 mV | 0.139 mV | sf | model against extracted-core writes, CI (and `make model-report`) |
 | Droop over 1 ms at 70 C (stretch) | at most 5 mV | 0.683 mV | ff | model, leakage from the extracted core, CI (and `make model-report`) |
-| Sequencer testbench failures | 0 | 0 of 1260 checks | | RTL, `signoff sim ... flow logic` on commit f34e83b |
-| Unknown sequencer outputs after reset | 0 | 0 | | RTL in Icarus, same run |
-| Routing and DRC violations of the sequencer | 0 | 0 | | OpenROAD flow, same run |
-| Worst setup slack, slow and fast, 5% derate | at least 0 | 18.62 ns | slow | OpenSTA on the routed netlist, same run |
-| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.101 ns | fast | OpenSTA on the routed netlist, same run |
-| Routed sequencer against its RTL on transistors (own row) | 0 cycles | 0 of 83 (ss), 0 of 76 (sf) | | routed netlist on transistors, CI (sf) and `write --corner ss` |
+| Sequencer testbench failures | 0 | 0 of 1260 checks | | RTL, CI |
+| Unknown sequencer outputs after reset | 0 | 0 | | RTL in Icarus, CI |
+| Routing and DRC violations of the sequencer | 0 | 0 | | OpenROAD flow, CI |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 18.62 ns | slow | OpenSTA on the routed netlist, CI |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.101 ns | fast | OpenSTA on the routed netlist, CI |
+| Routed sequencer against its RTL on transistors (own row) | 0 cycles | 0, over 64 to 83 cycles a corner | every corner | routed netlist on transistors, CI |
 | Error after a refresh that follows a 100 mV supply step (own row) | at most 2 mV | 0.904 mV (0.662 to 0.904) | ff | extracted core, CI |
 | RESET entered during that refresh (own row) | 0 | 0 | every corner | extracted core, CI |
 | Low trim after a supply fall, 30 samples (own row) | at most -40 dB | -46.4 dB | tt, sample 9 | extracted core, CI |
 
-The drawn core's own configuration (`signoff/umatrim_core.toml`: DRC, LVS, the supply row on the
-core alone and the coupling rows) has not changed since its last green CI run (commit 51266b3),
-and the CI run of commit f34e83b had not reached it when this was written.
+The drawn core's own configuration (`signoff/umatrim_core.toml`) passed DRC, LVS, extraction
+and its five rows on the core alone in the same run.
 
 ## Supply current
 
@@ -134,13 +129,20 @@ core_hold buffer --corner tt`, commit f34e83b).
 | Hold cell, replica and write source | 2.07 uA | core_hold, extracted core |
 | Comparator | 5.29 uA (the larger of its two held states) | comparator bench, schematic |
 | Buffer | 5.41 uA | buffer bench, schematic |
-| Analog devices while writing | 14.28 uA | write bench at tt, before the held-strobe change of the sequencer |
-| Routed sequencer while busy | 4.9 uA at ss, 3.8 uA at sf; not measured at tt | replay in the write bench |
+| Analog devices while writing | 14.28 uA | write bench at tt, CI |
+| Routed sequencer while busy | 4.47 uA | replay in the write bench at tt, CI |
+| Sum | 18.76 uA, against at most 20 uA | CI |
 
-The sum at tt was not measured on this design, because the CI run's write bench timed out
-there. With the sequencer's share at ss, the estimate is about 19 uA against the
-specification's 20 uA. The 35 flip-flops of the sequencer are clocked throughout a write, and
-the refresh timer's 12 of them are held still but still clocked.
+At the other corners, where the specification holds no current, the same run read 17.1 uA
+at sf and 17.2 uA at ss, 21.1 uA at fs and 23.1 uA at ff (1.98 V, 70 C), with the sequencer's
+share from 3.77 to 5.53 uA. The sequencer's 35 flip-flops are clocked throughout a write,
+the refresh timer's 12 among them.
+
+As a cross-check, `make power` replays the tt record's inputs on the routed netlist in Icarus
+and reads OpenSTA's power report with the typical Liberty over the busy intervals. It gives
+12.2 uW, or 6.80 uA at 1.80 V (`doc/results/power.txt`, record of the CI run of commit aa7cea4,
+whose write bench is the same). That is about 1.5 times the current that the transistors draw
+in the replay, and the row is judged on the transistor figure.
 
 ## Write error as measured
 

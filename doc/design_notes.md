@@ -173,7 +173,7 @@ simulation with `signoff sim` at the corner named.
 - **The routed sequencer is slow on transistors.** It is 154 kit cells (1570 transistors), and
   ngspice takes about 40 time points a clock cycle at about 40 ms each, so the whole 1700-cycle
   write record took 46 CPU-minutes at tt even with KLU and device bypass, which run it 2.5
-  times faster than the default solver. The write bench replays the first write from power-on
+  times faster than the default solver. The write bench then replayed the first write from power-on
   and the shortest writes that add a phase-line state, 161 cycles at tt (about 5 CPU-minutes).
   The sequencer's current over those writes was within 0.1 % of the whole record's.
 - **A synchroniser stage took the request a cycle early at ff.** With ngspice's default trtol
@@ -192,7 +192,14 @@ simulation with `signoff sim` at the corner named.
   edge (its RESET starts two cycles later). The netlist would sample it through its own
   delays, so the replay moves every asynchronous input edge within 3 ns of a clock edge to
   3 ns on the side that the RTL saw. The release of rst_n also falls on a clock edge.
-
+- **The write bench timed out in CI.** With the refresh timer and the latch the netlist is 277
+  cells, and on a loaded machine the replay costs about 5 s of CPU a cycle. The first write
+  from power-on and the writes that add a state came to 145 to 174 cycles at tt, ff and fs,
+  730 to 890 s of CPU, which took four corners' write benches past their 25-minute limit. The
+  limit is 60 minutes, and the replay now takes first the write that adds the most phase-line
+  states, which is one write of 66 to 83 cycles at every corner. On the same tt record (CI run
+  of commit aa7cea4) the sequencer read 4.47 uA over that write against 4.45 uA over the two
+  writes before, with no cycle differing from the RTL.
 - **A write held high across the release of rst_n never started.** The request latch is
   clocked by the write pin's rising edge, which came while rst_n held the latch clear, so
   no write ran and busy, done and error stayed low (testbench case
