@@ -197,9 +197,10 @@ simulation with `signoff sim` at the corner named.
   from power-on and the writes that add a state came to 145 to 174 cycles at tt, ff and fs,
   730 to 890 s of CPU, which took four corners' write benches past their 25-minute limit. The
   limit is 60 minutes, and the replay now takes first the write that adds the most phase-line
-  states, which is one write of 66 to 83 cycles at every corner. On the same tt record (CI run
-  of commit aa7cea4) the sequencer read 4.47 uA over that write against 4.45 uA over the two
-  writes before, with no cycle differing from the RTL.
+  states, which is one write at every corner, with 64 to 83 cycles compared in the CI run of
+  commit 7aa6384. On the same tt record (CI run of commit aa7cea4) the sequencer read 4.47 uA
+  over that write against 4.45 uA over the two writes before, with no cycle differing from the
+  RTL.
 - **A write held high across the release of rst_n never started.** The request latch is
   clocked by the write pin's rising edge, which came while rst_n held the latch clear, so
   no write ran and busy, done and error stayed low (testbench case
