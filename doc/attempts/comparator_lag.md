@@ -106,7 +106,8 @@ uses the extracted core, as its rows do.
 | same | fs | lag 93.2 ns, coarse 198.6 ns, 5.82 uA, 96.8 dB |
 | `signoff sim signoff/umatrim.toml cmp_offset --corner tt --samples 0 -j 1` | tt | expected sigma 1.43 mV: pair 0.87, second stage 0.81, first-stage loads 0.49, third stage 0.45, sources 0.41, gain stage 0.16 mV |
 | `signoff sim CONFIG cmp_offset --corner tt --samples 30 -j 1` | tt | **1.38 mV sigma** over 30 samples, -1.46 to +3.03 mV |
-| `signoff sim signoff/umatrim.toml cmp_sweep --corner ss,sf --samples 0` | ss, sf | not finished: stopped after 46 minutes to free the machine for CI, so the common-mode sweep of the resized stages was not run to its end |
+| `signoff sim signoff/umatrim.toml cmp_sweep --corner ss,sf --samples 0` | ss, sf | not finished: stopped after 46 minutes to free the machine for CI |
+| `signoff sim signoff/umatrim.toml cmp_sweep --corner C --samples 0`, one corner a run, 90-minute limit | ss, sf, tt | pair Vds at least 0.556, 0.492 and 0.648 V, gain at least 97.5, 96.3 and 95.7 dB, trip shift 0.024, 0.012 and 0 mV over 0.7 to 1.4 V, monotonic at all three |
 | `signoff sim signoff/umatrim.toml write --corner tt --samples 0 -j 1` | tt | no failed write, error 0.888 mV worst, trip +0.211 to +0.257 mV past the target, full-scale write 21.5 us, 14.28 uA of analog current |
 
 CONFIG is a scratch configuration that includes `signoff/umatrim.toml` and adds one row on
