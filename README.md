@@ -36,9 +36,9 @@ Every row of the specification, the project's own rows and the source and run of
 are in the datasheet, `doc/datasheet.md`, with the supply current split by block, the write
 error split into its terms per corner, the model's histograms and drift records, and the area.
 
-The last whole CI run (`.ci/run` on a fresh clone of commit 7aa6384) ended both
-configurations in SIGNOFF PASS, with every row of the specification met and `signoff/pending`
-empty.
+The last whole CI runs (`.ci/run` on fresh clones of commits 7aa6384 and 21c0f48, with the
+same figures) ended both configurations in SIGNOFF PASS, with every row of the specification
+met and `signoff/pending` empty.
 
 ![Write pattern at tt](doc/write_tt.png)
 
@@ -99,13 +99,13 @@ the flow, and runs
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit 7aa6384 took 30.1 minutes on 8 cores with nothing else
-running (`make test` 1699 s, 183 CPU-minutes, the install and the build with the flow under 2 minutes ahead of it). The
-spec check of `signoff/umatrim.toml` took 1337 s, its three planted faults 337 s (the
-stuck comparator reruns the model bench at every corner), and the drawn core's configuration
-under a minute. Summed over its run folders, the spec check spent 65 minutes in the write
-bench (about 6 minutes for the pattern and 7 for the replay of the routed sequencer at each
-corner), 25 in the 30 low-trim samples, 21 in droop, 18 in the 30 mismatch samples, 15 in
-supply, 11 in the model bench, 9 in refresh and the rest in seconds. By that CPU time a 2-core machine needs
-about 95 minutes. `doc/results/times.txt` holds one timed run of each row bench at tt from
-the first cut, on the schematic, and has not been redone.
+`.ci/run` on a fresh clone of commit 21c0f48 took 27.8 minutes on 8 cores with nothing else
+running (`make test` 1586 s, 166 CPU-minutes, with the install and the build ahead of it in
+under 2 minutes). The spec check of `signoff/umatrim.toml` took 1181 s, its three planted
+faults 382 s (the stuck comparator reruns the model bench at every corner), and the drawn
+core's configuration under a minute. Summed over its run folders, the spec check spent 56
+minutes in the write bench (about 5 minutes for the pattern and 6 for the replay of the routed
+sequencer at each corner), 24 in the 30 low-trim samples, 18 in droop, 15 in the 30 mismatch
+samples, 14 in supply, 9 in the model bench, 8 in refresh and the rest in seconds. By that
+CPU time a 2-core machine needs about 85 minutes. `doc/results/times.txt` holds one timed
+run of each row bench at tt from the first cut, on the schematic, and has not been redone.

@@ -84,8 +84,8 @@ gives an odd code, which drives nothing and ends in IDLE with error set.
 The figures come from `.ci/run` on a fresh clone of commit 7aa6384, which ran `signoff run`
 on `signoff/umatrim.toml` at the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high R and C), ff
 (1.98 V, 70 C, low R and C), sf (1.62 V, 0 C) and fs (1.98 V, 70 C), and on
-`signoff/umatrim_core.toml`. Both ended in SIGNOFF PASS. "Extracted core" means the core's
-extracted netlist (capacitance only) with the bias, comparator, buffer and kit gates as
+`signoff/umatrim_core.toml`. Both ended in SIGNOFF PASS, and the run of commit 21c0f48 gave
+the same figures. "Extracted core" means the core's extracted netlist (capacitance only) with the bias, comparator, buffer and kit gates as
 schematics with estimated wire loads.
 
 | Row | Limit | Figure | Worst corner | Source and run |
