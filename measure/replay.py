@@ -117,16 +117,17 @@ def windows(record, rises):
 
     The replay costs about 5 s of CPU a clock cycle. It takes the writes that between them
     drive every phase-line state that the RTL drives somewhere in the record: each time the
-    write that adds the most states not yet taken, the shortest of those that add as many, with
-    LEAD cycles ahead and TRAIL after (the first write from power-on). A window after the record's
-    start begins with rst_n low for RESET cycles, because the RTL's DONE and the reset's IDLE
-    drive no phase line and both answer a request with RESET.
+    write that adds the most states not yet taken, the shortest of those that add as many.
+    Each window holds LEAD cycles ahead of its write and TRAIL after it, and the first write's
+    window starts at power-on. Any other window begins with rst_n low for RESET cycles, because
+    the RTL's DONE and the reset's IDLE drive no phase line and both answer a request with RESET.
     """
     period = float(np.median(np.diff(rises)))
     busy = busy_intervals(record)
     found = [patterns(record, rises, start, stop) for start, stop in busy]
+    wanted = set().union(*found)
     chosen, covered = [], set()
-    while missing := set().union(*found) - covered:
+    while missing := wanted - covered:
         pick = max(range(len(busy)), key=lambda index: (len(found[index] & missing),
                                                         busy[index][0] - busy[index][1], -index))
         chosen.append(pick)
