@@ -106,7 +106,7 @@ clone of commit 51266b3. The first cut's figures are in the history of those fil
   of at least 0.52 V, its gain stays at or above 105.7 dB, and its trip moves by at most
   0.004 mV over 0.7 to 1.4 V. The same sweep at tt did not finish within its 30 minutes.
   With the comparator of its third lag attempt and a 90-minute limit the sweep ran to its end
-  at ss, sf and tt (``doc/results/cmp_sweep.txt``): Vds of at least 0.49 V (sf), gain of at
+  at ss, sf and tt (``doc/results/cmp_sweep.txt``, schematic): Vds of at least 0.49 V (sf), gain of at
   least 95.7 dB (tt), and a trip that moves by at most 0.024 mV (ss). At every common mode
   the output never falls as the input rises, and it crosses within the sweep's 2 mV. The buffer follows within
   0.08 mV over the same range at ss, sf and tt, with at least 0.40 V on its pair. The

@@ -131,15 +131,16 @@ core_hold buffer --corner tt`, commit f34e83b).
 | Buffer | 5.41 uA | buffer bench, schematic |
 | Analog devices while writing | 14.28 uA | write bench at tt, CI |
 | Routed sequencer while busy | 4.47 uA | replay in the write bench at tt, CI |
-| Sum | 18.76 uA, against at most 20 uA | CI |
+| Sum | 18.76 uA, against at most 20 uA | extracted core and routed sequencer on transistors, CI |
 
-At the other corners, where the specification holds no current, the same run read 17.1 uA
-at sf and 17.2 uA at ss, 21.1 uA at fs and 23.1 uA at ff (1.98 V, 70 C), with the sequencer's
-share from 3.77 to 5.53 uA. The sequencer's 35 flip-flops are clocked throughout a write,
+At the other corners, where the specification holds no current, the same run (extracted core
+and routed sequencer on transistors) read 17.1 uA at sf and 17.2 uA at ss, 21.1 uA at fs and
+23.1 uA at ff (1.98 V, 70 C), with the sequencer's share from 3.77 to 5.53 uA. The sequencer's 35 flip-flops are clocked throughout a write,
 the refresh timer's 12 among them.
 
 As a cross-check, `make power` replays the tt record's inputs on the routed netlist in Icarus
-and reads OpenSTA's power report with the typical Liberty over the busy intervals. It gives
+and reads OpenSTA's power report with the typical Liberty over the busy intervals, a
+gate-level figure from the routed netlist and its SPEF rather than a transistor one. It gives
 12.2 uW, or 6.80 uA at 1.80 V (`doc/results/power.txt`, record of the CI run of commit aa7cea4,
 whose write bench is the same). That is about 1.5 times the current that the transistors draw
 in the replay, and the row is judged on the transistor figure.

@@ -151,6 +151,11 @@ simulation with `signoff sim` at the corner named.
   give 1.77 mV.
 - **A DC sweep took 78 s for 2001 points.** ngspice in its hsa mode runs gmin stepping at every
   point. `cmp_offset` finds the trip with one servoed operating point.
+- **The common-mode sweep timed out at ss and tt.** `cmp_sweep` runs 21 DC sweeps of 1001
+  points across the trip, each point with gmin stepping, and the resized comparator took
+  33 minutes at tt and 44 minutes at ss (25 at sf) against the bench's 30-minute limit. The
+  bench has a 90-minute limit (it is a design-review run that CI does not make), and all
+  three corners finished (`doc/results/cmp_sweep.txt`, schematic).
 - **A cross-coupled first-stage load slowed a low fold current.** It lowers the differential
   conductance of the fold node, so plain diodes are used there.
 
@@ -198,7 +203,7 @@ simulation with `signoff sim` at the corner named.
   730 to 890 s of CPU, which took four corners' write benches past their 25-minute limit. The
   limit is 60 minutes, and the replay now takes first the write that adds the most phase-line
   states, which is one write at every corner, with 64 to 83 cycles compared in the CI run of
-  commit 7aa6384. On the same tt record (CI run of commit aa7cea4) the sequencer read 4.47 uA
+  commit 7aa6384. On the same tt record (CI run of commit aa7cea4) the routed sequencer on transistors read 4.47 uA
   over that write against 4.45 uA over the two writes before, with no cycle differing from the
   RTL.
 - **A write held high across the release of rst_n never started.** The request latch is
