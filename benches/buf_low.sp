@@ -17,7 +17,7 @@ vinj inn out dc 0 ac 1
 cload out 0 5p
 vtarget target 0 1.05
 rtarget target vtarget 10k
-xcomp vdd 0 out vtarget comp nbias pbias ncas comparator
+xcomp vdd 0 out vtarget comp nbias pbias ncas vdd comparator
 
 .control
 save v(inp) v(inn) v(out)

@@ -13,7 +13,7 @@ xdut vdd 0 inp out out nbias pbias ncas buffer
 cload out 0 5p
 vtarget target 0 1.05
 rtarget target vtarget 10k
-xcomp vdd 0 out vtarget comp nbias pbias ncas comparator
+xcomp vdd 0 out vtarget comp nbias pbias ncas vdd comparator
 
 * SUPPLY TRACKING
 * These inputs ride on vdd, as the hold output does, so a VDD sweep reads the change in

@@ -15,7 +15,7 @@ vinjlow innlow outlow dc 0 ac 1
 cloadlow outlow 0 5p
 vtargetlow targetlow 0 0.72
 rtargetlow targetlow vtlow 10k
-xcomplow vdd 0 outlow vtlow complow nbias pbias ncas comparator $ held 20 mV off its trip
+xcomplow vdd 0 outlow vtlow complow nbias pbias ncas vdd comparator $ held 20 mV off its trip
 
 * OUTPUT AT 1.4 V
 vsensehigh vdd vddhigh 0
@@ -26,7 +26,7 @@ vinjhigh innhigh outhigh dc 0 ac 1
 cloadhigh outhigh 0 5p
 vtargethigh targethigh 0 1.42
 rtargethigh targethigh vthigh 10k
-xcomphigh vdd 0 outhigh vthigh comphigh nbias pbias ncas comparator $ held 20 mV off its trip
+xcomphigh vdd 0 outhigh vthigh comphigh nbias pbias ncas vdd comparator $ held 20 mV off its trip
 
 .control
 save v(outlow) v(innlow) v(outhigh) v(innhigh) i(vsenselow) i(vsensehigh)

@@ -13,7 +13,7 @@ rtarget common inn 10k
 eservo drive common half comp 0.1
 rdrive drive inp 1k
 
-xcomparator vdd 0 inp inn comp nbias pbias ncas comparator
+xcomparator vdd 0 inp inn comp nbias pbias ncas vdd comparator
 
 * LOAD
 cload comp 0 10f

@@ -11,7 +11,7 @@ rtarget common inn 10k
 vstep drive common 0
 rdrive drive inp 1k
 
-xcomparator vdd 0 inp inn comp nbias pbias ncas comparator
+xcomparator vdd 0 inp inn comp nbias pbias ncas vdd comparator
 
 * LOAD
 cload comp 0 10f

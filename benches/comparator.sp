@@ -13,7 +13,7 @@ vramp ramp step pwl(0 -5m 2u -5m 5.333u 5m 7.333u 5m 10.667u -5m 12.667u -5m 12.
 vcommon drive ramp 1.05
 rdrive drive inp 1k
 
-xcomparator vddc 0 inp inn comp nbias pbias ncas comparator
+xcomparator vddc 0 inp inn comp nbias pbias ncas vddc comparator
 
 * LOAD
 cload comp 0 10f

@@ -10,7 +10,7 @@ Xbias vdd 0 nbias pbias ncas bias
 Xcore vdd 0 out fg vrep nbias pbias up up_b down down_b coarse coarse_b reset reset_b
 + umatrim_core
 Xbuffer vdd 0 out vout vout nbias pbias ncas buffer
-Xcomparator vdd 0 vout vtarget comp nbias pbias ncas comparator
+Xcomparator vdd 0 vout vtarget comp nbias pbias ncas vdd comparator
 Rdc fg out 1e15
 Cload vout 0 5p
 Vtarget vtarget 0 dc 1.05 ac 1

@@ -15,7 +15,7 @@ xmirror drain nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 xcore vdd 0 out fg vrep nbias pbias 0 vdd 0 vdd 0 vdd 0 vdd umatrim_core
 xbuffer vdd 0 out vout vout nbias pbias ncas buffer
 cload vout 0 5p
-xcomparator vdd 0 vout vtarget comp nbias pbias ncas comparator
+xcomparator vdd 0 vout vtarget comp nbias pbias ncas vdd comparator
 vtargetsource targetsource 0 pwl(0 0 {ramp_us*1u} 1.05)
 rtarget targetsource vtarget 10k
 xcomp comp 0 0 vdd vdd compbuf sky130_fd_sc_hd__buf_1

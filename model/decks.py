@@ -211,7 +211,7 @@ cservo{index} slow{index} 0 1
 edrive{index} drive{index} common{index} slow{index} 0 1
 vsignal{index} signal{index} drive{index} dc 0 ac 1
 rdrive{index} signal{index} inp{index} 1k
-xcomparator{index} vdd 0 inp{index} inn{index} comp{index} nbias pbias ncas comparator
+xcomparator{index} vdd 0 inp{index} inn{index} comp{index} nbias pbias ncas vdd comparator
 {_comp_load(index, f"comp{index}")}""")
     middle = len(levels) // 2
     report = "\n".join(f"let offset{index}_v = v(inp{index}) - v(inn{index})\n"
@@ -260,7 +260,7 @@ cload{index} vout{index} 0 5p
 cwvout{index} vout{index} 0 10f
 vtarget{index} target{index} 0 {level}
 rtarget{index} target{index} vtarget{index} 10k
-xcomparator{index} vdd 0 vout{index} vtarget{index} comp{index} nbias pbias ncas comparator
+xcomparator{index} vdd 0 vout{index} vtarget{index} comp{index} nbias pbias ncas vdd comparator
 {_comp_load(index, f"comp{index}")}""")
     columns = " ".join(f"in{index} vout{index} vtarget{index} comp{index}"
                        for index in range(len(levels)))
@@ -310,7 +310,7 @@ cwout out 0 5f
 cwvout vout 0 10f
 vtarget target 0 dc 1.05 ac 1
 rtarget target vtarget 10k
-xcomparator vdd 0 vout vtarget comp nbias pbias ncas comparator
+xcomparator vdd 0 vout vtarget comp nbias pbias ncas vdd comparator
 
 .control
 noise v(vout) vtarget dec 20 {low:g} {high:g} 1

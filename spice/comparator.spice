@@ -1,4 +1,4 @@
-.subckt comparator vdd vss inp inn comp nbias pbias ncas
+.subckt comparator vdd vss inp inn comp nbias pbias ncas cmp_on
 
 * INPUT PAIR
 xtaila tail tref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W=2 L=2 units on the local reference, 3 give 3 I_B

@@ -7,7 +7,7 @@ Xbias vdd vss nbias pbias ncas bias
 Xcore vdd vss out fg vrep nbias pbias up up_b down down_b coarse coarse_b reset reset_b
 + umatrim_core
 Xbuffer vdd vss out vout vout nbias pbias ncas buffer
-Xcomparator vdd vss vout vtarget comp nbias pbias ncas comparator
+Xcomparator vdd vss vout vtarget comp nbias pbias ncas vdd comparator
 
 * WRITE CONTROL
 * up and down stop on comp here, a gate delay after the trip, ahead of the synchroniser.
