@@ -60,12 +60,17 @@ $(GATES): $(FLOW_DONE) $(SEQUENCER) flow/netlist.py
 
 # POWER
 # The flow's own power report over the busy intervals of a write record, a cross-check of the
-# sequencer current that the write bench measures on transistors. It takes the flow's results
-# as they are, so that it never starts a flow run.
-POWER_RECORD ?= build/signoff/umatrim/spec/write/tt/write.txt
+# sequencer current that the write bench measures on transistors. It takes the tt record that
+# make test leaves, or else the demo's, which it makes where it is missing.
+TEST_RECORD  := build/signoff/umatrim/spec/write/tt/write.txt
+DEMO_RECORD  := build/signoff/umatrim.sim.write/spec/write/tt/write.txt
+POWER_RECORD ?= $(if $(wildcard $(TEST_RECORD)),$(TEST_RECORD),$(DEMO_RECORD))
 
-power:
+power: flow $(POWER_RECORD)
 	python3 -m flow.power $(POWER_RECORD) --out doc/results/power.txt
+
+$(DEMO_RECORD):
+	$(MAKE) demo
 
 # TESTS
 test: pytest signoff
@@ -83,9 +88,9 @@ signoff: rtl layout flow
 	done; exit $$status
 
 # DEMO
-demo: rtl flow
+demo: rtl layout flow
 	$(SIGNOFF) sim signoff/umatrim.toml write --corner tt --samples 0 | tee build/demo.txt
-	@grep -h '^write ' build/signoff/umatrim.sim.write/spec/write/tt/post.log
+	@grep -h '^write ' $(dir $(DEMO_RECORD))post.log
 
 # DESIGN-REVIEW RUNS
 RATES     := rates --corner ss,sf,ff
@@ -132,9 +137,9 @@ model-report: rtl layout
 	python3 -m model.report $(MODEL_RUNS) doc/results/model_report.txt doc/model_histograms.png doc/model_drift.png --command "$(MODEL_SIM)"
 
 # One timed run of each row bench at tt, for the CI time table.
-times: rtl flow
+times: rtl layout flow
 	mkdir -p doc/results
-	for bench in write mismatch droop supply buffer hold startup noise; do \
+	for bench in write mismatch droop supply low_trim refresh target_kick held_tc buffer hold startup noise model drift; do \
 	  start=$$(date +%s); $(SIGNOFF) sim signoff/umatrim.toml $$bench --corner tt --samples 0 > /dev/null 2>&1; \
 	  echo "$$bench $$(( $$(date +%s) - start )) s"; \
 	done | tee doc/results/times.txt

@@ -1,5 +1,10 @@
-Umatrim write pattern, each write from reset, read 5 us after done
-.include benches/umatrim_ip.inc
+Umatrim write pattern, each write from reset, read 5 us after done, refresh on
+* The refresh timer runs in DONE, as in service, so the holds between writes give the holding
+* current. Its 1.02 ms period is longer than the run, so no refresh comes.
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/umatrim_seq.vvp"]
+.include benches/ip.inc
+Vrefresh_en refresh_en_source 0 {vdd}
+Rrefresh_en refresh_en_source refresh_en 1k
 
 * SUPPLY
 Vsupply vdd 0 {vdd}

@@ -53,8 +53,26 @@ def _writes(record):
     return writes, lines, {"failed_writes": sum(not write.ok for write in writes)}
 
 
-def write_figures(record, sequencer_current=None):
-    """Pattern writes: failures, worst error, longest write, supply current."""
+def hold_current(record, writes):
+    """Analog supply current averaged over each write's hold, from HOLD_SETTLE after done to
+    a cycle ahead of the next request, where done stays high and refresh_en is on."""
+    time = record["time"]
+    done, enabled = logic_level(record, "done"), logic_level(record, "seq_refresh_en")
+    charge = spent = 0.0
+    for write in writes:
+        if write.done is None:
+            continue
+        start, stop = write.done + replay.HOLD_SETTLE, write.end - 0.5e-6
+        inside = (time >= start) & (time <= stop)
+        if stop - start < replay.HOLD_LEAST or not np.all(done[inside]) or not np.all(enabled[inside]):
+            continue
+        charge += mean_over(time, record["idd"], start, stop) * (stop - start)
+        spent += stop - start
+    return charge / spent if spent > 0 else None
+
+
+def write_figures(record, sequencer_current=None, sequencer_hold=None):
+    """Pattern writes: failures, worst error, longest write, supply current writing and holding."""
     writes, lines, figures = _writes(record)
 
     errors = [abs(write.error) for write in writes if write.error is not None]
@@ -76,6 +94,17 @@ def write_figures(record, sequencer_current=None):
         lines.append("supply_current_ua not measured: the sequencer's current is missing")
     else:
         figures["supply_current_ua"] = analog + sequencer_current
+
+    holding = hold_current(record, writes)
+    if holding is None:
+        lines.append("hold_current_ua not measured: no write is held in DONE with refresh_en high "
+                     f"for {replay.HOLD_LEAST * 1e6:g} us from {replay.HOLD_SETTLE * 1e6:g} us after done")
+        return lines, figures
+    figures["hold_analog_ua"] = holding * 1e6
+    if sequencer_hold is None:
+        lines.append("hold_current_ua not measured: the sequencer's holding current is missing")
+    else:
+        figures["hold_current_ua"] = holding * 1e6 + sequencer_hold
     return lines, figures
 
 
@@ -175,9 +204,26 @@ def low_trim_figures(record):
     return lines, figures
 
 
+def _busy_spans(record, after):
+    """Busy intervals that start after a time, as (start, stop) with stop None while busy."""
+    time = record["time"]
+    busy = logic_level(record, "busy")
+    starts = crossings(time, busy, 0.5, rising=True)
+    stops = crossings(time, busy, 0.5, rising=False)
+    spans = []
+    for start in starts[starts > after]:
+        later = stops[stops > start]
+        spans.append((start, float(later[0]) if len(later) else None))
+    return spans
+
+
 def refresh_figures(record):
-    """A write, a supply step and the timer's refresh: its error and whether it reset."""
-    time, vout, vtarget = record["time"], record["vout"], record["vtarget"]
+    """A write, the timer's refresh from the held value, then a supply step and its refresh.
+
+    The first refresh prints the largest excursion of vout from the target while it runs,
+    the one after the step its error and whether it passed through RESET.
+    """
+    time, vout, vtarget, vdd = record["time"], record["vout"], record["vtarget"], record["vdd"]
     writes, lines, figures = _writes(record)
     if len(writes) != 1:
         raise RecordError(f"expected one write, found {len(writes)}")
@@ -186,32 +232,45 @@ def refresh_figures(record):
         lines.append("refresh not measured: the write failed")
         return lines, figures
 
-    vdd = record["vdd"]
     after = time > write.done
-    step = time[after][np.argmax(np.abs(vdd[after] - vdd[after][0]) > 1e-3)]
+    moved = np.abs(vdd[after] - vdd[after][0]) > 1e-3
     if not np.any(np.abs(vdd[after] - vdd[after][0]) > 50e-3):
         lines.append("refresh not measured: the supply does not step after the write")
         return lines, figures
+    step = time[after][np.argmax(moved)]
+
+    # REFRESH FROM THE HELD VALUE
+    held = [span for span in _busy_spans(record, write.done + READ_DELAY) if span[0] < step]
+    if not held or held[0][1] is None or held[0][1] + READ_DELAY > step:
+        lines.append("refresh excursion not measured: no refresh ended and was read back "
+                     "ahead of the supply step")
+    else:
+        start, stop = held[0]
+        inside = (time >= start) & (time <= stop + READ_DELAY)
+        away = vout[inside] - vtarget[inside]
+        worst = away[np.argmax(np.abs(away))]
+        error = value_at(time, vout, stop + READ_DELAY) - value_at(time, vtarget, stop)
+        lines.append(f"refresh from the held value from {start * 1e6:.2f} to {stop * 1e6:.2f} us: "
+                     f"vout {worst * 1e3:+.3f} mV from the target at most, error {error * 1e3:+.3f} mV "
+                     "after it")
+        figures["excursion_mv"] = abs(worst) * 1e3
+
+    # REFRESH AFTER THE SUPPLY STEP
     if write.done + READ_DELAY > step:
         lines.append("refresh not measured: the supply steps before the write is read back")
         return lines, figures
-
-    busy = logic_level(record, "busy")
-    starts = crossings(time, busy, 0.5, rising=True)
-    starts = starts[starts > step]
-    if len(starts) == 0:
+    stepped = _busy_spans(record, step)
+    if not stepped:
         lines.append("refresh not measured: no refresh started after the supply step")
         return lines, figures
-    stops = crossings(time, busy, 0.5, rising=False)
-    stops = stops[stops > starts[0]]
-    if len(stops) == 0 or stops[0] + READ_DELAY > time[-1]:
+    start, stop = stepped[0]
+    if stop is None or stop + READ_DELAY > time[-1]:
         lines.append("refresh not measured: the refresh did not end in time to be read back")
         return lines, figures
-    start, stop = starts[0], stops[0]
 
     reset = logic_level(record, "seq_reset")
-    reset_entered = bool(np.any(reset[time > write.done] > 0.5))
-    errored = bool(np.any(logic_level(record, "error")[time > write.done] > 0.5))
+    reset_entered = bool(np.any(reset[after] > 0.5))
+    errored = bool(np.any(logic_level(record, "error")[after] > 0.5))
     done_after = value_at(time, logic_level(record, "done"), stop + READ_DELAY) > 0.5
     target = value_at(time, vtarget, stop)
     error = value_at(time, vout, stop + READ_DELAY) - target
@@ -225,6 +284,45 @@ def refresh_figures(record):
         figures["error_mv"] = abs(error) * 1e3
     figures["reset_entered"] = float(reset_entered)
     figures["refresh_us"] = (stop - start) * 1e6
+    return lines, figures
+
+
+KICK_BASELINE = 3e-6      # vout is averaged this long ahead of the first target step
+KICK_SETTLE = 8e-6        # record kept after the last target step
+
+
+def target_kick_figures(record):
+    """A held write and steps of vtarget: the largest move of vout from its level before them."""
+    time, vout, vtarget = record["time"], record["vout"], record["vtarget"]
+    writes, lines, figures = _writes(record)
+    if len(writes) != 1:
+        raise RecordError(f"expected one write, found {len(writes)}")
+    write = writes[0]
+    if not write.ok:
+        lines.append("target kick not measured: the write failed")
+        return lines, figures
+
+    after = time > write.done + READ_DELAY
+    middle = 0.5 * (vtarget[after].min() + vtarget[after].max())
+    steps = np.sort(np.concatenate([crossings(time[after], vtarget[after], middle, rising=True),
+                                    crossings(time[after], vtarget[after], middle, rising=False)]))
+    if vtarget[after].max() - vtarget[after].min() < 0.1 or len(steps) < 2:
+        lines.append("target kick not measured: vtarget does not step up and back after the read-back")
+        return lines, figures
+    if steps[-1] + KICK_SETTLE > time[-1]:
+        lines.append("target kick not measured: the record ends too soon after the last step")
+        return lines, figures
+
+    level = mean_over(time, vout, steps[0] - KICK_BASELINE, steps[0] - 0.1e-6)
+    moves = []
+    for first, (start, stop) in enumerate(zip(steps, [*steps[1:], time[-1]])):
+        inside = (time >= start) & (time <= stop)
+        move = vout[inside] - level
+        worst = move[np.argmax(np.abs(move))]
+        moves.append(abs(worst))
+        lines.append(f"vtarget step at {start * 1e6:.2f} us: vout moves {worst * 1e3:+.4f} mV at most, "
+                     f"{(vout[inside][-1] - level) * 1e3:+.4f} mV at {stop * 1e6:.2f} us")
+    figures["kick_mv"] = max(moves) * 1e3
     return lines, figures
 
 
@@ -255,6 +353,7 @@ COLUMNS = {
     "supply": LOGIC_COLUMNS,
     "low_trim": LOGIC_COLUMNS,
     "refresh": LOGIC_COLUMNS,
+    "target_kick": LOGIC_COLUMNS,
     "startup": ["ibias"],
 }
 
@@ -267,7 +366,8 @@ def run(bench, folder, ramp_us=None, band=(0.3e-6, 0.9e-6)):
             replayed, sequencer = replay.replay_figures(record, corner_header(folder), replay.NETLIST, folder)
         except RecordError as exc:
             replayed, sequencer = [f"sequencer_current_ua and gate_mismatches not measured: {exc}"], {}
-        lines, figures = write_figures(record, sequencer.get("sequencer_current_ua"))
+        lines, figures = write_figures(record, sequencer.get("sequencer_current_ua"),
+                                       sequencer.get("sequencer_hold_ua"))
         lines, figures = lines + replayed, figures | sequencer
     elif bench == "startup":
         if ramp_us is None:
@@ -277,5 +377,6 @@ def run(bench, folder, ramp_us=None, band=(0.3e-6, 0.9e-6)):
         lines, figures = {"mismatch": mismatch_figures, "droop": droop_figures,
                           "supply": supply_figures,
                           "low_trim": low_trim_figures,
-                          "refresh": refresh_figures}[bench](record)
+                          "refresh": refresh_figures,
+                          "target_kick": target_kick_figures}[bench](record)
     report(lines, figures)

@@ -27,6 +27,9 @@ TRAIL = 8             # cycles replayed after it
 RESET = 2             # cycles of rst_n held low where a later window starts
 GRID = 5e-9           # output grid of the replay record
 MAX_STEP = 50e-9      # transient step ceiling, which bounds only the quiet stretches
+HOLD_SETTLE = 10e-6   # the holding current is taken this long after done
+HOLD_SPAN = 10e-6     # over at most this long
+HOLD_LEAST = 2e-6     # and at least this long
 TRTOL = 3             # truncation-error tolerance, which sets the step at every clock edge
 
 
@@ -79,6 +82,29 @@ def busy_intervals(record):
     return list(zip(starts, stops))
 
 
+def hold_span(record, rises):
+    """The longest stretch of DONE with refresh_en high that starts HOLD_SETTLE after a
+    write's done, up to HOLD_SPAN long and ending a cycle ahead of the next request.
+
+    None where no write leaves HOLD_LEAST of such a hold.
+    """
+    time = record["time"]
+    period = float(np.median(np.diff(rises)))
+    done, enabled = logic(record, "done"), logic(record, "seq_refresh_en")
+    busy = busy_intervals(record)
+    best = None
+    for index, (_, stop) in enumerate(busy):
+        start = stop + HOLD_SETTLE
+        limit = busy[index + 1][0] - period if index + 1 < len(busy) else float(time[-1]) - period
+        end = min(start + HOLD_SPAN, limit)
+        inside = (time >= start) & (time <= end)
+        if end - start < HOLD_LEAST or not np.all(done[inside]) or not np.all(enabled[inside]):
+            continue
+        if best is None or end - start > best[1] - best[0]:
+            best = (start, end)
+    return best
+
+
 def patterns(record, rises, start, stop):
     """The phase-line states that the RTL drives in the cycles between start and stop."""
     period = float(np.median(np.diff(rises)))
@@ -112,7 +138,7 @@ def input_edges(record, name, rises):
 
 
 # WINDOWS
-def windows(record, rises):
+def windows(record, rises, hold=None):
     """The spans of the record that are replayed.
 
     The replay costs about 5 s of CPU a clock cycle. It takes the writes that between them
@@ -121,6 +147,7 @@ def windows(record, rises):
     Each window holds LEAD cycles ahead of its write and TRAIL after it, and the first write's
     window starts at power-on. Any other window begins with rst_n low for RESET cycles, because
     the RTL's DONE and the reset's IDLE drive no phase line and both answer a request with RESET.
+    A hold span, where given, is replayed too, as the tail of the write ahead of it.
     """
     period = float(np.median(np.diff(rises)))
     busy = busy_intervals(record)
@@ -133,11 +160,16 @@ def windows(record, rises):
         chosen.append(pick)
         covered |= found[pick]
 
+    if hold is not None:
+        chosen.append(max(index for index, (start, _) in enumerate(busy) if start < hold[0]))
+
     spans = []
-    for index in sorted(chosen):
+    for index in sorted(set(chosen)):
         start, stop = busy[index]
         first = 0 if index == 0 else max(0, int(np.searchsorted(rises, start)) - LEAD)
         end = min(len(rises) - 1, int(np.searchsorted(rises, stop)) + TRAIL)
+        if hold is not None and start < hold[0] and (index + 1 == len(busy) or hold[1] < busy[index + 1][0]):
+            end = min(len(rises) - 1, max(end, int(np.searchsorted(rises, hold[1])) + 1))
         if spans and first <= spans[-1][1]:
             spans[-1][1] = max(spans[-1][1], end)
         else:
@@ -357,18 +389,38 @@ def busy_current(record, spans, time, charge):
     return delivered / spent
 
 
+def span_current(spans, time, charge, start, stop):
+    """Average supply current of the replay over one stretch of the record."""
+    window = next((window for window in spans if window.start <= start and stop <= window.stop), None)
+    if window is None:
+        raise RecordError(f"no window covers {start * 1e6:.2f} to {stop * 1e6:.2f} us")
+    ends = np.array([start, stop]) - window.offset
+    if ends[0] < time[0] or ends[1] > time[-1]:
+        raise RecordError("the replay does not cover the stretch of its window")
+    return float(np.diff(np.interp(ends, time, charge))[0]) / (stop - start)
+
+
 def replay_figures(record, header, netlist, folder, max_step=MAX_STEP, trtol=TRTOL):
-    """Lines for the log and the figures sequencer_current_ua and gate_mismatches."""
+    """Lines for the log and the figures sequencer_current_ua, sequencer_hold_ua and
+    gate_mismatches. The hold figure needs a hold span in the record (hold_span)."""
     rises = clock_edges(record)
-    spans = windows(record, rises)
+    hold = hold_span(record, rises)
+    spans = windows(record, rises, hold)
     path = deck(record, rises, spans, header, netlist, folder, max_step, trtol)
     replay = simulate(path, supply(record))
     count, cycles, when = mismatches(record, replay, rises, spans)
-    current = busy_current(record, spans, replay.time, replay.charge) * 1e6
+    figures = {"sequencer_current_ua": busy_current(record, spans, replay.time, replay.charge) * 1e6}
     covered = ", ".join(f"{window.start * 1e6:.2f} to {window.stop * 1e6:.2f} us" for window in spans)
     lines = [f"replay: record {covered}, {cycles} of {len(rises)} clock cycles compared",
              f"replay: {replay.points} time points under a {max_step * 1e9:g} ns ceiling with trtol {trtol:g}, "
              f"{replay.cpu_seconds:.1f} s of CPU"]
+    if hold is None:
+        lines.append("replay: sequencer_hold_ua not measured: no write leaves a hold in DONE with "
+                     f"refresh_en high from {HOLD_SETTLE * 1e6:g} us after done")
+    else:
+        figures["sequencer_hold_ua"] = span_current(spans, replay.time, replay.charge, *hold) * 1e6
+        lines.append(f"replay: holding current over {hold[0] * 1e6:.2f} to {hold[1] * 1e6:.2f} us")
     lines += [f"replay: phase lines differ from the RTL's in the cycle sampled at {moment * 1e6:.4f} us"
               for moment in when[:10]]
-    return lines, {"sequencer_current_ua": current, "gate_mismatches": count}
+    figures["gate_mismatches"] = count
+    return lines, figures

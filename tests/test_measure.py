@@ -9,11 +9,15 @@ VDD = 1.8
 STEP = 10e-9
 
 
-def pattern(writes, slot=45e-6, first=2e-6, drift=0.0, supply=None):
-    """A record of writes: each is (target, done after us or None, read-back, error flag)."""
+def pattern(writes, slot=45e-6, first=2e-6, drift=0.0, supply=None, hold_idd=100e-6, refresh_en=True):
+    """A record of writes: each is (target, done after us or None, read-back, error flag).
+
+    The supply draws 10 uA while busy, hold_idd from 10 us after done and 100 uA elsewhere.
+    """
     time = np.arange(0, first + slot * len(writes), STEP)
     record = {name: np.zeros_like(time) for name in LOGIC_COLUMNS}
     record["time"] = time
+    record["seq_refresh_en"] = np.full_like(time, VDD if refresh_en else 0.0)
     record["vdd"] = np.full_like(time, VDD) if supply is None else supply(time)
     record["vout"] = np.full_like(time, 0.9)
     record["idd"] = np.full_like(time, 100e-6)
@@ -29,6 +33,7 @@ def pattern(writes, slot=45e-6, first=2e-6, drift=0.0, supply=None):
         record["seq_reset"][(time >= start) & (time < start + 3e-6)] = VDD
         if done_us is not None:
             settled = window & (time >= finish)
+            record["idd"][window & (time >= finish + 10e-6)] = hold_idd
             record["done"][settled] = VDD
             record["comp"][settled] = VDD
             record["vout"][settled] = read + drift * (time[settled] - finish)
@@ -86,6 +91,30 @@ def test_supply_current_needs_the_sequencer_figure():
     lines, figures = benches.write_figures(record, sequencer_current=None)
     assert "supply_current_ua" not in figures
     assert any("supply_current_ua not measured" in line for line in lines)
+
+
+def test_hold_current_known_answer():
+    record = pattern([(0.70, 10.0, 0.7012, False), (1.00, 20.0, 0.9975, False)], hold_idd=8e-6)
+    _, figures = benches.write_figures(record, sequencer_current=2.5, sequencer_hold=0.4)
+    assert figures["hold_analog_ua"] == pytest.approx(8.0, rel=1e-3)
+    assert figures["hold_current_ua"] == pytest.approx(8.4, rel=1e-3)
+
+
+def test_hold_current_needs_refresh_on_and_the_sequencer_figure():
+    record = pattern([(0.70, 10.0, 0.7012, False)], hold_idd=8e-6, refresh_en=False)
+    lines, figures = benches.write_figures(record, sequencer_current=2.5, sequencer_hold=0.4)
+    assert "hold_current_ua" not in figures and "hold_analog_ua" not in figures
+    assert any("hold_current_ua not measured" in line for line in lines)
+    record = pattern([(0.70, 10.0, 0.7012, False)], hold_idd=8e-6)
+    lines, figures = benches.write_figures(record, sequencer_current=2.5)
+    assert "hold_current_ua" not in figures
+    assert figures["hold_analog_ua"] == pytest.approx(8.0, rel=1e-3)
+
+
+def test_hold_current_skips_a_write_without_done():
+    record = pattern([(0.70, None, 0.7, False), (1.00, 20.0, 0.9975, False)], hold_idd=8e-6)
+    _, figures = benches.write_figures(record, sequencer_current=2.5, sequencer_hold=0.4)
+    assert figures["hold_current_ua"] == pytest.approx(8.4, rel=1e-3)
 
 
 def test_mismatch_signed_error():

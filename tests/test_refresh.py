@@ -9,8 +9,12 @@ STEP = 10e-9
 
 
 def refresh_record(after=1.0012, step_at=20e-6, reset_in_refresh=False, error_in_refresh=False,
-                   refresh=(30e-6, 45e-6), end=60e-6):
-    """One 1.00 V write done at 10 us, a supply step, and one refresh."""
+                   refresh=(30e-6, 45e-6), end=60e-6, held=None, dip=0.0):
+    """One 1.00 V write done at 10 us, a supply step, and one refresh.
+
+    held, a (start, stop) pair, adds a refresh from the held value ahead of the step, during
+    which vout moves by dip from the target for a microsecond.
+    """
     time = np.arange(0, end, STEP)
     record = {name: np.zeros_like(time) for name in LOGIC_COLUMNS}
     record["time"] = time
@@ -22,6 +26,9 @@ def refresh_record(after=1.0012, step_at=20e-6, reset_in_refresh=False, error_in
     record["done"][time >= 10e-6] = VDD
     record["vout"] = np.where(time < 10e-6, 0.6, 1.0005)
     record["vout"][time >= step_at] = 1.1
+    if held:
+        record["busy"][(time >= held[0]) & (time < held[1])] = VDD
+        record["vout"][(time >= held[0] + 1e-6) & (time < held[0] + 2e-6)] = 1.0 + dip
     start, stop = refresh
     record["busy"][(time >= start) & (time < stop)] = VDD
     record["vout"][time >= stop] = after
@@ -65,3 +72,28 @@ def test_refresh_needs_a_step_a_refresh_and_a_read_back():
     # A supply step ahead of the read-back would measure the write against a moved supply.
     _, figures = benches.refresh_figures(refresh_record(step_at=12e-6))
     assert "error_mv" not in figures
+
+
+def test_excursion_known_answer_either_sign():
+    for dip, expected in ((-1.3e-3, 1.3), (0.8e-3, 0.8)):
+        _, figures = benches.refresh_figures(refresh_record(step_at=30e-6, refresh=(40e-6, 50e-6),
+                                                            held=(16e-6, 20e-6), dip=dip))
+        assert figures["excursion_mv"] == pytest.approx(expected, abs=1e-6)
+        assert figures["error_mv"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_excursion_counts_the_written_error_outside_the_dip():
+    # Without a dip the excursion is the held value's own 0.5 mV from the target.
+    _, figures = benches.refresh_figures(refresh_record(step_at=30e-6, refresh=(40e-6, 50e-6),
+                                                        held=(16e-6, 20e-6)))
+    assert figures["excursion_mv"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_excursion_needs_a_refresh_read_back_ahead_of_the_step():
+    lines, figures = benches.refresh_figures(refresh_record())
+    assert "excursion_mv" not in figures
+    assert any("excursion not measured" in line for line in lines)
+    # A refresh whose read-back would fall after the supply step is not judged either.
+    _, figures = benches.refresh_figures(refresh_record(step_at=30e-6, refresh=(40e-6, 50e-6),
+                                                        held=(16e-6, 27e-6), dip=-1e-3))
+    assert "excursion_mv" not in figures

@@ -213,6 +213,45 @@ def test_a_later_window_starts_in_reset():
     assert edges[2][0] - splice == pytest.approx(replay.RESET * PERIOD, abs=2e-9)
 
 
+def held_record(gap=80, tail=100, refresh_en=True):
+    """Two writes of 10 busy cycles, followed by gap and by tail cycles of DONE."""
+    states = [IDLE] * 2 + [RESET] * 10 + [IDLE] * gap + [RESET] * 10 + [IDLE] * tail
+    record = record_of(states, writes=[(0, 10), (10 + gap, 10)])
+    busy = record["busy"] > VDD / 2
+    record["done"] = np.where(np.cumsum(np.diff(busy.astype(int), prepend=0) < 0) > 0, VDD, 0.0)
+    record["done"][busy] = 0.0
+    record["seq_refresh_en"][:] = VDD if refresh_en else 0.0
+    return record
+
+
+def test_hold_span_known_answer():
+    record = held_record()
+    rises = replay.clock_edges(record)
+    busy = replay.busy_intervals(record)
+    start, stop = replay.hold_span(record, rises)
+    # The first hold ends a cycle ahead of the second request, short of HOLD_SPAN, so the
+    # second is the longer.
+    assert start == pytest.approx(busy[1][1] + replay.HOLD_SETTLE, abs=2e-9)
+    assert stop == pytest.approx(start + replay.HOLD_SPAN, abs=2e-9)
+
+
+def test_hold_span_needs_refresh_on_and_room():
+    record = held_record(refresh_en=False)
+    assert replay.hold_span(record, replay.clock_edges(record)) is None
+    record = held_record(gap=45, tail=45)
+    assert replay.hold_span(record, replay.clock_edges(record)) is None
+
+
+def test_windows_take_the_hold_after_its_write():
+    record = held_record()
+    rises = replay.clock_edges(record)
+    hold = replay.hold_span(record, rises)
+    spans = replay.windows(record, rises, hold)
+    assert spans[-1].start <= hold[0] and hold[1] <= spans[-1].stop
+    without = replay.windows(record, rises)
+    assert without[-1].stop < hold[0]
+
+
 def test_record_without_busy_fails():
     record = record_of([IDLE] * 30)
     with pytest.raises(RecordError):
