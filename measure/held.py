@@ -83,10 +83,15 @@ def hold_deck(env, temperature, state):
         raise SimulationError(f"{env.header} sets no temperature")
     header.write_text(re.sub(r"(?m)^\.temp\s.*$", f".temp {temperature:g}", text))
     conditions = "\n".join(f".ic v({name})={value:.9g}" for name, value in state.items())
+
+    # The clock is stopped, as a host may in a hold, which makes the run several times shorter.
+    system, stopped = re.subn(r"(?m)^Vclk clk_source 0 .*$", "Vclk clk_source 0 0", ip(env.root))
+    if stopped != 1:
+        raise SimulationError("the IP's include file has no clock source Vclk")
     return f"""Umatrim charge written at {env.temp:g} C, held at {temperature:g} C
 .include {header}
 .include {env.netlist}
-{ip(env.root)}
+{system}
 * SUPPLY
 Vsupply vdd 0 {{vdd}}
 
@@ -97,8 +102,8 @@ Rtarget target_source vtarget 10k
 
 * STATE AT THE END OF THE WRITE
 * Every node starts where the write left it, so fg keeps the charge written at the corner's
-* temperature. The sequencer starts in reset and then idles, which drives the same switch
-* lines as DONE.
+* temperature. The sequencer starts in reset and then idles with its clock stopped, which
+* drives the same switch lines as DONE.
 {conditions}
 
 .control
