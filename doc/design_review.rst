@@ -46,7 +46,8 @@ First review
      - Systematic write error at ff, where the fine rate is highest and the hold's
        recovery step adds to terms of one sign.
      - high
-     - Hold current of 1 uA and every term budgeted at its worst corner.
+     - A hold current of about 2.6 I_B (1.3 uA at tt) and every term budgeted at its
+       worst corner.
      - The ``write`` bench prints vout at each trip and 5 us after done for every
        write. The ``model`` bench prints each error term per target at every corner from
        its block benches, against three writes on transistors (``model_agreement``).
@@ -88,8 +89,8 @@ First review
      - The full-scale write budget paired the longest travel with the slowest rate
        and set no timeouts from it.
      - low
-     - Per-corner budget. Timeouts are COARSE 80, STEP_BACK 12 and FINE 80 cycles
-       of the 4 MHz clock.
+     - Per-corner budget. Timeouts are COARSE 80, STEP_BACK 16 (12 before W3) and FINE
+       80 cycles of the 4 MHz clock.
      - The ``write`` bench prints each phase's duration for every write.
 
 Results of the first review's runs
@@ -136,7 +137,8 @@ Second review
        has fallen from 1.40 V, picks coarse down, and FINE then times out far below
        the target.
      - high
-     - RESET lasts 12 cycles (3 us), a full buffer fall plus the synchroniser.
+     - RESET lasts a full buffer fall plus the synchroniser: 12 cycles (3 us) at first,
+       16 cycles (4 us) since W2.
      - The ``write`` pattern ends with a 1.40 V to 0.70 V write, on every corner.
    * - S2
      - 0.70 V written at 1.98 V, then VDD falls to 1.62 V. The output must follow to
@@ -195,7 +197,7 @@ runs were made on a checkout of it with only the named bench or setting added.
        and third stage 0.34 mV.
      - high
      - Input pair at 80 um2 a device, folding sources as stacks of pbias units at 80 um2
-       a side carrying 1.25 I_B, so the fold current and the loads' share drop, plain
+       a side carrying 1.75 I_B, so the fold current and the loads' share drop, plain
        diode loads, longer second-stage inputs. Offset storage was not needed.
      - ``cmp_offset`` under 30 samples (1.77 mV sigma) and ``write_sigma``.
    * - T2

@@ -147,7 +147,7 @@ simulation with `signoff sim` at the corner named.
 - **Offset spread of 4.3 mV sigma.** A split by device group (`cmp_offset`, which shifts each
   device's threshold by 1 mV and servoes the trip point) gave folding sources 3.2 mV, second
   stage 2.5 mV, input pair 1.0 mV and loads 1.0 mV over 30 samples at tt. Folding sources as
-  stacks of pbias units at 1.25 I_B a side, an 80 um2 pair and longer second-stage inputs
+  stacks of pbias units at 1.75 I_B a side, an 80 um2 pair and longer second-stage inputs
   give 1.77 mV.
 - **A DC sweep took 78 s for 2001 points.** ngspice in its hsa mode runs gmin stepping at every
   point. `cmp_offset` finds the trip with one servoed operating point.
