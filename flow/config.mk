@@ -26,6 +26,13 @@ export FAST_LIB_FILES = $(KIT_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0
 
+# CLOCK TREE
+# Only the gated clock gets a tree. clk drives the clock gate and three flip-flops directly,
+# because they alone run in DONE. A tree on clk, balanced against the clock gate as if it were
+# a macro, took ten clkbuf_16 and a dummy load, all switching at 4 MHz in DONE. The timer's
+# stages are clocks for timing only.
+export CTS_ARGS = -clk_nets core_clk -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
+
 # FLOORPLAN
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1

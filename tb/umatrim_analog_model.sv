@@ -8,6 +8,7 @@ module umatrim_analog_model #(
   input  logic down,
   input  logic coarse,
   input  logic reset,
+  input  logic cmp_on,
   output logic comp
 );
 
@@ -28,6 +29,7 @@ module umatrim_analog_model #(
   real floor_v     = 0.15;   // output swing of the buffer
   real ceiling_v   = 1.65;
   int  stuck       = 0;      // 1 stuck high, 2 stuck low
+  real wake_ns     = 1500.0; // comp is valid this long after cmp_on rises
 
   // Each write current is gated by comp itself, as the write-control gates do.
   logic up_to_core;
@@ -58,6 +60,23 @@ module umatrim_analog_model #(
   // Transport delay, so a short excursion still reaches comp one lag later.
   always @(above_now) lagged <= #(lag_ns) above_now;
 
-  assign comp = stuck == 1 ? 1'b1 : stuck == 2 ? 1'b0 : lagged;
+  // comp is held low while the comparator is off. While it wakes, comp gives the wrong answer,
+  // so that a sample taken too early steers the sequencer visibly astray.
+  logic awake = 1'b0;
+
+  always begin : settle
+    @(posedge cmp_on);
+    #(wake_ns);
+    awake = 1'b1;
+  end
+
+  always @(negedge cmp_on) begin
+    awake = 1'b0;
+    disable settle;
+  end
+
+  assign comp = stuck == 1 ? 1'b1 : stuck == 2 ? 1'b0
+              : cmp_on !== 1'b1 ? 1'b0
+              : awake ? lagged : ~lagged;
 
 endmodule

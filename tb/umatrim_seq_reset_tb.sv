@@ -4,18 +4,18 @@
 module umatrim_seq_reset_tb;
 
   localparam real CLOCK_NS = 250.0;
-  localparam int  OUTPUTS  = 7;
+  localparam int  OUTPUTS  = 8;
 
   logic clk        = 1'bx;
   logic rst_n      = 1'bx;
   logic write      = 1'bx;
   logic refresh_en = 1'bx;
   logic comp       = 1'bx;
-  logic up, down, coarse, reset, busy, done, error;
+  logic up, down, coarse, reset, busy, done, error, cmp_on;
 
   umatrim_seq dut (
     .clk, .rst_n, .write, .refresh_en, .comp,
-    .up, .down, .coarse, .reset, .busy, .done, .error
+    .up, .down, .coarse, .reset, .busy, .done, .error, .cmp_on
   );
 
   // CLOCK
@@ -35,8 +35,8 @@ module umatrim_seq_reset_tb;
   task automatic sample(input string moment);
     logic  values [0:OUTPUTS-1];
     string names  [0:OUTPUTS-1];
-    values = '{up, down, coarse, reset, busy, done, error};
-    names  = '{"up", "down", "coarse", "reset", "busy", "done", "error"};
+    values = '{up, down, coarse, reset, busy, done, error, cmp_on};
+    names  = '{"up", "down", "coarse", "reset", "busy", "done", "error", "cmp_on"};
     samples++;
     for (int i = 0; i < OUTPUTS; i++) begin
       if ((^values[i]) === 1'bx) begin

@@ -5,29 +5,31 @@ module umatrim_seq_tb;
 
   localparam real CLOCK_NS = 250.0;
 
-  // The refresh timer is shortened for run time, and one case runs a second sequencer with the
-  // default of 4096 cycles.
-  localparam int REFRESH_CYCLES         = 64;
+  // The refresh timer is shortened for run time, to a count that is not a power of two, and
+  // one case runs a second sequencer with the default of 4096 cycles.
+  localparam int REFRESH_CYCLES         = 72;
   localparam int DEFAULT_REFRESH_CYCLES = 4096;
 
   localparam int RESET_CYCLES     = 16;
   localparam int COARSE_CYCLES    = 80;
   localparam int STEP_BACK_CYCLES = 16;
   localparam int FINE_CYCLES      = 80;
+  localparam int WAKE_CYCLES      = 8;
 
   localparam real WRITE_ERROR_MAX = 2.0e-3;   // V
   localparam real WRITE_TIME_MAX  = 40000.0;  // ns, full-scale write from reset
 
   // STATE CODES
   // These mirror the sequencer's state register.
-  localparam logic [3:0] IDLE      = 4'b0000;
-  localparam logic [3:0] DONE      = 4'b1111;
-  localparam logic [3:0] DECIDE    = 4'b0011;
-  localparam logic [3:0] STEP_BACK = 4'b1100;
-  localparam logic [3:0] COARSE    = 4'b0101;
-  localparam logic [3:0] REFRESH   = 4'b1010;
-  localparam logic [3:0] RESET     = 4'b0110;
-  localparam logic [3:0] FINE      = 4'b1001;
+  localparam logic [4:0] IDLE      = 5'b0_0000;
+  localparam logic [4:0] DONE      = 5'b0_0011;
+  localparam logic [4:0] RESET     = 5'b1_0001;
+  localparam logic [4:0] FINE      = 5'b1_0010;
+  localparam logic [4:0] COARSE    = 5'b1_0100;
+  localparam logic [4:0] STEP_BACK = 5'b1_1000;
+  localparam logic [4:0] DECIDE    = 5'b1_0111;
+  localparam logic [4:0] WAKE      = 5'b1_1011;
+  localparam logic [4:0] REFRESH   = 5'b1_1110;
 
   localparam string PATH_UP   = "RESET DECIDE COARSE STEP_BACK FINE DONE";
   localparam string PATH_DOWN = "RESET DECIDE COARSE FINE DONE";
@@ -39,34 +41,41 @@ module umatrim_seq_tb;
   logic write      = 1'b0;
   logic refresh_en = 1'b0;
   logic comp;
-  logic up, down, coarse, reset, busy, done, error;
+  logic up, down, coarse, reset, busy, done, error, cmp_on;
 
   umatrim_seq #(.REFRESH_CYCLES(REFRESH_CYCLES)) dut (
     .clk, .rst_n, .write, .refresh_en, .comp,
-    .up, .down, .coarse, .reset, .busy, .done, .error
+    .up, .down, .coarse, .reset, .busy, .done, .error, .cmp_on
   );
 
-  umatrim_analog_model model (.up, .down, .coarse, .reset, .comp);
+  umatrim_analog_model model (.up, .down, .coarse, .reset, .cmp_on, .comp);
 
   // DEFAULT TIMER INSTANCE
   logic write_default      = 1'b0;
   logic refresh_en_default = 1'b0;
   logic comp_default;
   logic up_default, down_default, coarse_default, reset_default;
-  logic busy_default, done_default, error_default;
+  logic busy_default, done_default, error_default, cmp_on_default;
 
   umatrim_seq dut_default (
     .clk, .rst_n, .write(write_default), .refresh_en(refresh_en_default), .comp(comp_default),
     .up(up_default), .down(down_default), .coarse(coarse_default), .reset(reset_default),
-    .busy(busy_default), .done(done_default), .error(error_default)
+    .busy(busy_default), .done(done_default), .error(error_default), .cmp_on(cmp_on_default)
   );
 
   umatrim_analog_model model_default (
     .up(up_default), .down(down_default), .coarse(coarse_default), .reset(reset_default),
-    .comp(comp_default)
+    .cmp_on(cmp_on_default), .comp(comp_default)
   );
 
-  always #(CLOCK_NS / 2.0) clk = ~clk;
+  // CLOCK
+  // The host may stop the clock in IDLE and in DONE, at either level.
+  bit clock_running = 1'b1;
+
+  always begin
+    #(CLOCK_NS / 2.0);
+    if (clock_running) clk = ~clk;
+  end
 
   // BOOKKEEPING
   int    failures    = 0;
@@ -94,7 +103,7 @@ module umatrim_seq_tb;
     return $rtoi((span_ns + CLOCK_NS / 2.0) / CLOCK_NS);
   endfunction
 
-  function automatic string state_name(input logic [3:0] code);
+  function automatic string state_name(input logic [4:0] code);
     string name;
     case (code)
       IDLE:      name = "IDLE";
@@ -104,6 +113,7 @@ module umatrim_seq_tb;
       COARSE:    name = "COARSE";
       REFRESH:   name = "REFRESH";
       RESET:     name = "RESET";
+      WAKE:      name = "WAKE";
       FINE:      name = "FINE";
       default:   name = $sformatf("CODE%b", code);
     endcase
@@ -117,13 +127,13 @@ module umatrim_seq_tb;
   // Icarus 13 gives $isunknown of a concatenation as 1 even when every bit is known, so an
   // unknown is found by reduction XOR instead.
   function automatic bit outputs_known();
-    return (^{up, down, coarse, reset, busy, done, error}) !== 1'bx;
+    return (^{up, down, coarse, reset, busy, done, error, cmp_on}) !== 1'bx;
   endfunction
 
   // STATE TRACE
   localparam int TRACE_DEPTH = 256;
 
-  logic [3:0] trace_state [0:TRACE_DEPTH-1];
+  logic [4:0] trace_state [0:TRACE_DEPTH-1];
   real        trace_time  [0:TRACE_DEPTH-1];
   int         trace_count = 0;
 
@@ -135,7 +145,7 @@ module umatrim_seq_tb;
     trace_count++;
   end
 
-  function automatic int trace_find(input logic [3:0] code, input int from);
+  function automatic int trace_find(input logic [4:0] code, input int from);
     for (int i = from; i < trace_count && i < TRACE_DEPTH; i++)
       if (trace_state[i] === code) return i;
     return -1;
@@ -170,10 +180,37 @@ module umatrim_seq_tb;
   int done_low_refresh  = 0;
   bit quiet             = 1'b0;
   int quiet_violations  = 0;
+  int cmp_on_cycles     = 0;
+  int cmp_on_off_edge   = 0;
+  int gated_changes     = 0;
+  int unclocked_sync    = 0;
+  int done_core_edges   = 0;
+  bit slipping          = 1'b0;
+
+  function automatic bit legal_state(input logic [4:0] code);
+    return code === IDLE || code === DONE || code === RESET || code === WAKE || code === DECIDE
+        || code === COARSE || code === STEP_BACK || code === FINE || code === REFRESH;
+  endfunction
+
+  // The comparator is on in every legal state but IDLE and DONE.
+  function automatic bit comparator_needed(input logic [4:0] code);
+    return code !== IDLE && code !== DONE;
+  endfunction
+
+  // Registers on the gated clock that would take a new value at the next edge.
+  function automatic bit gated_registers_move();
+    return {dut.state_next, dut.count_next, dut.going_up_next, dut.refreshing_next,
+            dut.done_next, dut.error_next, dut.timer_run_next, dut.comp_sync_next,
+            dut.pending_sync_next}
+       !== {dut.state, dut.count, dut.going_up, dut.refreshing, dut.done, dut.error,
+            dut.timer_run, dut.comp_sync, dut.pending_sync};
+  endfunction
 
   always @(negedge clk) begin
     if (rst_n === 1'b1) begin
       if (!outputs_known()) unknown_cycles++;
+      if (legal_state(dut.state) && cmp_on !== comparator_needed(dut.state)) cmp_on_cycles++;
+      if (dut.core_enable === 1'b0 && gated_registers_move()) gated_changes++;
       if ((up && down) || (coarse && !up && !down) || (reset && (up || down || coarse)))
         overlap_cycles++;
       if (!busy && !phases_off()) idle_phase_cycles++;
@@ -190,6 +227,25 @@ module umatrim_seq_tb;
   always @(up or down or coarse or reset)
     if (quiet && !phases_off()) quiet_violations++;
 
+  // cmp_on is a register output, so it moves only at a clock edge or in reset.
+  realtime last_edge_ns = 0.0;
+
+  always @(posedge clk) last_edge_ns = $realtime;
+
+  always @(cmp_on)
+    if (rst_n === 1'b1 && !slipping && $realtime != last_edge_ns) cmp_on_off_edge++;
+
+  // The comp synchroniser must be clocked at every edge while the comparator is on.
+  always @(posedge clk) begin
+    if (rst_n === 1'b1 && cmp_on === 1'b1) begin
+      #1;
+      if (dut.core_clk !== 1'b1) unclocked_sync++;
+    end
+  end
+
+  always @(posedge dut.core_clk)
+    if (dut.state === DONE) done_core_edges++;
+
   task automatic start_case(input string name);
     case_name         = name;
     case_checks       = 0;
@@ -198,6 +254,10 @@ module umatrim_seq_tb;
     overlap_cycles    = 0;
     idle_phase_cycles = 0;
     done_error_cycles = 0;
+    cmp_on_cycles     = 0;
+    cmp_on_off_edge   = 0;
+    gated_changes     = 0;
+    unclocked_sync    = 0;
   endtask
 
   task automatic end_case();
@@ -208,6 +268,15 @@ module umatrim_seq_tb;
           $sformatf("a phase line asserted with busy low in %0d cycles", idle_phase_cycles));
     check(done_error_cycles == 0,
           $sformatf("done and error both high in %0d cycles", done_error_cycles));
+    check(cmp_on_cycles == 0,
+          $sformatf("cmp_on did not follow the state in %0d cycles", cmp_on_cycles));
+    check(cmp_on_off_edge == 0,
+          $sformatf("cmp_on moved away from a clock edge %0d times", cmp_on_off_edge));
+    check(gated_changes == 0,
+          $sformatf("a gated register was due to change with its clock off in %0d cycles",
+                    gated_changes));
+    check(unclocked_sync == 0,
+          $sformatf("the comp synchroniser missed %0d edges with cmp_on high", unclocked_sync));
     $display("case %s: %0d of %0d checks failed", case_name, case_fails, case_checks);
   endtask
 
@@ -227,7 +296,7 @@ module umatrim_seq_tb;
     write = 1'b0;
   endtask
 
-  task automatic wait_for_state(input logic [3:0] code, input int max_cycles, output bit found);
+  task automatic wait_for_state(input logic [4:0] code, input int max_cycles, output bit found);
     found = 1'b0;
     for (int i = 0; i <= max_cycles; i++) begin
       if (dut.state === code) begin
@@ -344,7 +413,7 @@ module umatrim_seq_tb;
   endtask
 
   // Checks a write that must end in a timeout of the given phase.
-  task automatic check_timeout(input string path, input logic [3:0] phase, input int cycles);
+  task automatic check_timeout(input string path, input logic [4:0] phase, input int cycles);
     int first;
     int entry;
     string seen;
@@ -380,7 +449,7 @@ module umatrim_seq_tb;
   endtask
 
   // Brings the sequencer into a state, leaving the sample point at its first cycle there.
-  task automatic reach_state(input logic [3:0] code, output bit reached);
+  task automatic reach_state(input logic [4:0] code, output bit reached);
     reached = 1'b0;
     if (code == IDLE) begin
       pulse_reset();
@@ -389,7 +458,11 @@ module umatrim_seq_tb;
       refresh_en = 1'b1;
       write_to(1.0);
       model.vout = model.vout + 3.0e-3;
-      wait_for_state(REFRESH, REFRESH_CYCLES + 10, reached);
+      wait_for_state(REFRESH, REFRESH_CYCLES + 20, reached);
+    end else if (code == WAKE) begin
+      refresh_en = 1'b1;
+      write_to(1.0);
+      wait_for_state(WAKE, REFRESH_CYCLES + 10, reached);
     end else begin
       start_write(1.0, 40.0, 5.0);
       wait_for_state(code, 400, reached);
@@ -622,7 +695,7 @@ module umatrim_seq_tb;
           $sformatf("refresh started %0d cycles after done, expected %0d", period,
                     REFRESH_CYCLES));
     check_refresh_end(1.0, refreshed, finished);
-    check(trace_path(0) == "DECIDE REFRESH FINE DONE",
+    check(trace_path(0) == "WAKE DECIDE REFRESH FINE DONE",
           $sformatf("refresh went through %s", trace_path(0)));
     check(done_falls == 0, "done fell during a refresh");
 
@@ -646,12 +719,12 @@ module umatrim_seq_tb;
     nominal_model();
     write_then_refresh(0.85, -3.0e-3, period, refreshed, finished);
     check_refresh_end(0.85, refreshed, finished);
-    check(trace_path(0) == "DECIDE FINE DONE",
+    check(trace_path(0) == "WAKE DECIDE FINE DONE",
           $sformatf("refresh from below went through %s", trace_path(0)));
     check(done_falls == 0, "done fell during a refresh from below");
     write_then_refresh(1.25, 3.0e-3, period, refreshed, finished);
     check_refresh_end(1.25, refreshed, finished);
-    check(trace_path(0) == "DECIDE REFRESH FINE DONE",
+    check(trace_path(0) == "WAKE DECIDE REFRESH FINE DONE",
           $sformatf("refresh from above went through %s", trace_path(0)));
     check(done_falls == 0, "done fell during a refresh from above");
     refresh_en = 1'b0;
@@ -666,7 +739,7 @@ module umatrim_seq_tb;
     nominal_model();
     write_then_refresh(1.0, 0.1, period, refreshed, finished);
     check_refresh_end(1.0, refreshed, finished);
-    check(trace_path(0) == "DECIDE REFRESH DECIDE COARSE FINE DONE",
+    check(trace_path(0) == "WAKE DECIDE REFRESH DECIDE COARSE FINE DONE",
           $sformatf("refresh after +100 mV went through %s", trace_path(0)));
     entry = trace_find(REFRESH, 0);
     check(trace_cycles(entry) == FINE_CYCLES,
@@ -677,7 +750,7 @@ module umatrim_seq_tb;
 
     write_then_refresh(1.0, -0.1, period, refreshed, finished);
     check_refresh_end(1.0, refreshed, finished);
-    check(trace_path(0) == "DECIDE FINE DECIDE COARSE STEP_BACK FINE DONE",
+    check(trace_path(0) == "WAKE DECIDE FINE DECIDE COARSE STEP_BACK FINE DONE",
           $sformatf("refresh after -100 mV went through %s", trace_path(0)));
     entry = trace_find(FINE, 0);
     check(trace_cycles(entry) == FINE_CYCLES,
@@ -703,7 +776,7 @@ module umatrim_seq_tb;
     wait_for_busy(1'b1, REFRESH_CYCLES + 10, refreshed);
     wait_for_busy(1'b0, 600, finished);
     check(refreshed && finished, "refresh did not start or did not end");
-    check(trace_path(0) == "DECIDE REFRESH DECIDE COARSE IDLE",
+    check(trace_path(0) == "WAKE DECIDE REFRESH DECIDE COARSE IDLE",
           $sformatf("went through %s", trace_path(0)));
     check(error === 1'b1 && done === 1'b0 && busy === 1'b0,
           $sformatf("ended with error %b, done %b, busy %b", error, done, busy));
@@ -767,7 +840,7 @@ module umatrim_seq_tb;
       check(done === 1'b1 && error === 1'b0 && busy === 1'b0,
             $sformatf("shift %0d: ended with done %b, error %b, busy %b", shift, done, error,
                       busy));
-      check(trace_count == 0 || trace_path(0) == "DECIDE REFRESH FINE DONE",
+      check(trace_count == 0 || trace_path(0) == "WAKE DECIDE REFRESH FINE DONE",
             $sformatf("shift %0d: went through %s", shift, trace_path(0)));
     end
     end_case();
@@ -817,6 +890,142 @@ module umatrim_seq_tb;
     end_case();
   endtask
 
+  // HOLD MODE
+  realtime cmp_on_rise_ns = 0.0;
+  realtime cmp_on_fall_ns = 0.0;
+
+  always @(posedge cmp_on) cmp_on_rise_ns = $realtime;
+  always @(negedge cmp_on) cmp_on_fall_ns = $realtime;
+
+  // The comparator is on from the first cycle of RESET or WAKE to the last cycle before DONE
+  // or IDLE, and the gated clock rests in DONE but for the edge that clears the synchroniser
+  // and the one that starts the refresh.
+  task automatic case_comparator_window();
+    int  entry;
+    bit  refreshed, finished;
+    start_case("comparator_on_window");
+    nominal_model();
+    refresh_en = 1'b1;
+    ticks(3);
+    write_to(1.0);
+    check_write(1.0, PATH_UP, 1'b1);
+    entry = trace_find(RESET, 0);
+    check(entry >= 0 && cmp_on_rise_ns == trace_time[entry],
+          "cmp_on did not rise with the write's RESET");
+    entry = trace_find(DONE, 0);
+    check(entry >= 0 && cmp_on_fall_ns == trace_time[entry], "cmp_on did not fall with DONE");
+    check(cmp_on === 1'b0 && comp === 1'b0, "the comparator is on in DONE");
+
+    trace_count     = 0;
+    done_core_edges = 0;
+    wait_for_busy(1'b1, REFRESH_CYCLES + 10, refreshed);
+    check(done_core_edges <= 3,
+          $sformatf("the gated clock ran at %0d edges of one DONE period", done_core_edges));
+    $display("gated clock edges in one DONE period: %0d of %0d", done_core_edges,
+             REFRESH_CYCLES);
+    wait_for_busy(1'b0, 600, finished);
+    check(refreshed && finished && done === 1'b1, "the refresh did not end in DONE");
+    check(trace_path(0) == "WAKE DECIDE REFRESH FINE DONE" || trace_path(0) == "WAKE DECIDE FINE DONE",
+          $sformatf("refresh went through %s", trace_path(0)));
+    check(trace_state[0] === WAKE && cmp_on_rise_ns == trace_time[0],
+          "cmp_on did not rise with WAKE");
+    check(trace_cycles(0) == WAKE_CYCLES, $sformatf("WAKE lasted %0d cycles", trace_cycles(0)));
+    check(cmp_on_fall_ns == trace_time[trace_count - 1], "cmp_on did not fall with DONE");
+
+    // A timeout leaves the comparator off.
+    refresh_en = 1'b0;
+    write_to(1.75);
+    check_timeout("RESET DECIDE COARSE IDLE", COARSE, COARSE_CYCLES);
+    check(cmp_on === 1'b0 && comp === 1'b0, "the comparator is on after a timeout");
+    write_to(1.0);
+    check_write(1.0, PATH_UP, 1'b1);
+    end_case();
+  endtask
+
+  // The last fine phase ended with comp high. After a long hold, a write from a reset level
+  // below its target must still start upward.
+  task automatic case_write_after_long_hold();
+    bit refreshed, finished;
+    start_case("write_after_long_hold");
+    set_model(0.3e-3, 250.0, 1.0, 0.85);
+    refresh_en = 1'b0;
+    write_to(1.0);
+    check_write(1.0, PATH_UP, 1'b1);
+    ticks(4000);
+    write_to(1.40);
+    check_write(1.40, PATH_UP, 1'b1);
+
+    // The same after a refresh from above, whose fine phase also ends with comp high.
+    refresh_en = 1'b1;
+    ticks(3);
+    write_to(1.0);
+    check_write(1.0, PATH_UP, 1'b1);
+    model.vout = model.vout + 3.0e-3;
+    wait_for_busy(1'b1, REFRESH_CYCLES + 10, refreshed);
+    wait_for_busy(1'b0, 600, finished);
+    check(refreshed && finished && done === 1'b1, "the refresh did not end in DONE");
+    refresh_en = 1'b0;
+    ticks(4000);
+    write_to(1.40);
+    check_write(1.40, PATH_UP, 1'b1);
+    nominal_model();
+    end_case();
+  endtask
+
+  // The host stops the clock at the given level just after an edge.
+  task automatic stop_clock(input logic level);
+    if (level) @(posedge clk);
+    else       @(negedge clk);
+    #1 clock_running = 1'b0;
+  endtask
+
+  // A strobe given while the clock is stopped must start a write once the clock runs again.
+  task automatic write_with_clock_stopped(input real target, input logic level,
+                                          input real stopped_ns);
+    string where;
+    where = $sformatf("in %s with the clock stopped %s", state_name(dut.state),
+                      level ? "high" : "low");
+    stop_clock(level);
+    quiet_violations = 0;
+    quiet = 1'b1;
+    check(cmp_on === 1'b0 && comp === 1'b0 && busy === 1'b0, {"the comparator is on ", where});
+    #(stopped_ns / 2.0);
+    model.vtarget = target;
+    strobe(5.0);
+    #(stopped_ns / 2.0);
+    quiet = 1'b0;
+    check(quiet_violations == 0 && busy === 1'b0 && cmp_on === 1'b0,
+          {"the sequencer moved ", where});
+    trace_count    = 0;
+    write_start_ns = $realtime;
+    clock_running  = 1'b1;
+    finish_write();
+    check_write(target, PATH_UP, 1'b1);
+  endtask
+
+  task automatic case_clock_stopped();
+    start_case("clock_stopped_in_done_and_idle");
+    refresh_en = 1'b0;
+
+    // DONE, with the stale-sample case of a long hold after a fine phase that ended above
+    set_model(0.3e-3, 250.0, 1.0, 0.85);
+    write_to(1.0);
+    check_write(1.0, PATH_UP, 1'b1);
+    write_with_clock_stopped(1.40, 1'b1, 1.0e6);
+    write_with_clock_stopped(0.90, 1'b0, 20.0e3);
+    nominal_model();
+
+    // IDLE after a timeout
+    write_to(1.75);
+    check_timeout("RESET DECIDE COARSE IDLE", COARSE, COARSE_CYCLES);
+    write_with_clock_stopped(1.20, 1'b0, 20.0e3);
+
+    // IDLE after reset
+    pulse_reset();
+    write_with_clock_stopped(1.10, 1'b1, 20.0e3);
+    end_case();
+  endtask
+
   // REQUESTS AROUND A REFRESH
   // A request must clear the refresh, so the write goes RESET, DECIDE, COARSE as from rest.
   task automatic check_request_path(input string where);
@@ -842,7 +1051,7 @@ module umatrim_seq_tb;
     refresh_en = 1'b1;
     write_to(0.70);
     model.vout = model.vout + 10.0e-3;
-    wait_for_state(REFRESH, REFRESH_CYCLES + 10, found);
+    wait_for_state(REFRESH, REFRESH_CYCLES + 20, found);
     check(found, "no REFRESH state reached");
     ticks(4);
     trace_count    = 0;
@@ -857,7 +1066,7 @@ module umatrim_seq_tb;
     write_to(0.70);
     model.vout = model.vout - 10.0e-3;
     ticks(REFRESH_CYCLES - 2);
-    wait_for_state(FINE, 10, found);
+    wait_for_state(FINE, 20, found);
     check(found, "no refresh fine phase reached");
     ticks(4);
     trace_count    = 0;
@@ -917,13 +1126,13 @@ module umatrim_seq_tb;
   endtask
 
   // RESET MID-WRITE
-  logic [3:0] busy_states [0:6] = '{RESET, DECIDE, COARSE, STEP_BACK, FINE, DONE, REFRESH};
+  logic [4:0] busy_states [0:7] = '{RESET, DECIDE, COARSE, STEP_BACK, FINE, DONE, WAKE, REFRESH};
 
   task automatic case_reset_mid_write();
     bit reached;
     start_case("reset_mid_write");
     nominal_model();
-    for (int i = 0; i < 7; i++) begin
+    for (int i = 0; i < 8; i++) begin
       reach_state(busy_states[i], reached);
       check(reached, $sformatf("%s not reached", state_name(busy_states[i])));
       #36 rst_n = 1'b0;
@@ -1030,20 +1239,21 @@ module umatrim_seq_tb;
   endtask
 
   // STATE SLIP
-  logic [3:0] every_state [0:7] = '{IDLE, RESET, DECIDE, COARSE, STEP_BACK, FINE, DONE, REFRESH};
+  logic [4:0] every_state [0:8] = '{IDLE, RESET, DECIDE, COARSE, STEP_BACK, FINE, DONE, WAKE, REFRESH};
 
   // One bit of the state register is flipped just after an edge, as a flop that caught a wrong
   // value would. No current or reset may follow, and error must rise at the next edge.
   task automatic case_state_slip();
-    logic [3:0] slipped;
+    logic [4:0] slipped;
     bit reached;
     start_case("state_slip");
     nominal_model();
-    for (int i = 0; i < 8; i++) begin
-      for (int bit_index = 0; bit_index < 4; bit_index++) begin
+    for (int i = 0; i < 9; i++) begin
+      for (int bit_index = 0; bit_index < 5; bit_index++) begin
         reach_state(every_state[i], reached);
         check(reached, $sformatf("%s not reached", state_name(every_state[i])));
         if (every_state[i] == COARSE || every_state[i] == FINE) ticks(4);
+        slipping = 1'b1;
         dut.state[bit_index] = ~dut.state[bit_index];
         slipped = dut.state;
         #1;
@@ -1054,6 +1264,7 @@ module umatrim_seq_tb;
               $sformatf("bit %0d slip in %s: phase lines %b%b%b%b (up down coarse reset)",
                         bit_index, state_name(every_state[i]), up, down, coarse, reset));
         tick();
+        slipping = 1'b0;
         check(dut.state === IDLE && error === 1'b1 && done === 1'b0 && busy === 1'b0,
               $sformatf("bit %0d slip in %s: next state %s, error %b, done %b, busy %b",
                         bit_index, state_name(every_state[i]), state_name(dut.state), error, done,
@@ -1089,6 +1300,9 @@ module umatrim_seq_tb;
     case_refresh_disabled();
     case_refresh_enable_at_terminal();
     case_refresh_default_period();
+    case_comparator_window();
+    case_write_after_long_hold();
+    case_clock_stopped();
     case_request_during_refresh();
     case_request_after_refresh();
     case_request_at_refresh_start();

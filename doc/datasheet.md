@@ -28,7 +28,7 @@ the target at a fixed interval.
 | vdd, vss | supply | one supply for the analog blocks and the logic |
 | vtarget | analog in | target of a write, 0.70 to 1.40 V, from a DAC or a pad (tested through 10 kohm) |
 | vout | analog out | trim output, 5 pF load |
-| clk | in | 4 MHz sequencer clock |
+| clk | in | 4 MHz sequencer clock; it may be stopped in IDLE, and in DONE with refresh_en low |
 | rst_n | in | asynchronous reset, active low; every switch opens and every output falls within one gate delay |
 | write | in | a rising edge requests a write; a strobe of any width is latched |
 | refresh_en | in | high lets the timer refresh the value every 4096 cycles (1.02 ms) |
@@ -67,17 +67,24 @@ write-control gates stop the up and down currents on comp itself, a gate delay a
 | COARSE | coarse current toward the target (0.1 V/us up, 0.05 V/us down), gated by comp | comp reads the other side | 80 cycles, error |
 | STEP_BACK | after an upward coarse phase, coarse down, gated | comp reads below | 16 cycles, error |
 | FINE | fine up (about 2.5 mV/us), gated | comp reads above: done | 80 cycles, error |
-| DONE | hold; with refresh_en high the timer runs | write request, or 4096 cycles | |
+| DONE | hold, comparator off; with refresh_en high the timer runs | write request, or 4096 cycles | |
+| WAKE | comparator on, all currents off, ahead of a refresh | 8 cycles (2 us) | |
 | REFRESH | fine down, gated, when the value drifted above the target | comp reads below, then FINE | 80 cycles |
 
-A refresh starts from DONE without RESET. DECIDE then picks REFRESH (above the target) or FINE
-(below it), and the write ends from below as every write does. If a fine phase of a refresh
-runs out, as after a supply step of 100 mV, done falls and the refresh goes on through DECIDE,
-COARSE, STEP_BACK and FINE, still without RESET.
+A refresh starts from DONE through WAKE, without RESET. DECIDE then picks REFRESH (above the
+target) or FINE (below it), and the write ends from below as every write does. If a fine phase
+of a refresh runs out, as after a supply step of 100 mV, done falls and the refresh goes on
+through DECIDE, COARSE, STEP_BACK and FINE, still without RESET.
 
-The state is coded in four bits with every legal code of even weight, and each state that
-drives a current or the reset switch lies two bits or more from IDLE and DONE. One wrong bit
-gives an odd code, which drives nothing and ends in IDLE with error set.
+The sequencer switches the comparator on with cmp_on from the first cycle of RESET or WAKE
+until DONE, IDLE or an error, and comp is held low while it is off. The comparator must be
+valid 1.5 us after cmp_on rises, so that DECIDE reads a sample taken 1.75 us after it. Only
+the first stages of the write and refresh_en synchronisers, the clock gate and the first stage
+of the ripple refresh timer see every clock edge in DONE. The other registers run on a gated
+clock, which is on in every state but IDLE and DONE.
+
+The state is coded in five bits with every legal code of even weight, and cmp_on is the top
+bit. One wrong bit gives an odd code, which drives nothing and ends in IDLE with error set.
 
 ## Performance
 
