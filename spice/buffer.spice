@@ -44,7 +44,7 @@ xnull first gnull zero vss sky130_fd_pr__nfet_01v8_lvt w=0.45 l=1.05 ad=0.13 as=
 xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.85 pF, bottom plate on the driven output
 
 * NULLING GATE BIAS
-xnullr gnull rep vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ near the current density of xdrive, so rep sits within 50 mV of V(first)
+xnullr gnull rep vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ wide, out of the narrow-width bins, so rep follows V(first) over process and Rz times gm stays at 7.4 to 9.8
 xnullb gnull gnull rep vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W ratio to xnull sets Rz times gm of xdrive
 xnulls rep nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.4 I_B
 

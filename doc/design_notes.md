@@ -96,6 +96,14 @@ simulation with `signoff sim` at the corner named.
   0.3 to 1 MHz gave 1.17 MHz of UGF at ss. xnull's L sets Rz times gm near 1 + CL/Cc.
 - **Cc of 1.15 pF slowed the fall.** Settling at ss took 2.88 us because Cc slews with the
   load. Cc is about 0.85 pF with a smaller pfet tail.
+- **Phase margin of 56.3 degrees at sf, 1.98 V and 70 C.** The nulling replica xnullr
+  (W = 0.6 um) sat in the kit's narrow-width bins, whose threshold moves apart from the wide
+  xdrive's at sf. rep then sat 31 to 47 mV above V(first) at sf against 54 to 81 mV at the
+  other corners, and at 1.98 V and 70 C Rz times gm of xdrive rose to 12.4. The zero fell
+  below the output pole and lifted the UGF from 2.5 to 3.6 MHz. With xnullr at W = 1.6 um,
+  Rz times gm stays at 7.4 to 9.8, and the margin over vout 0.5 to 1.4 V is 66.8 degrees
+  there and 62.0 degrees at worst (ff), with 0.14 to 0.15 degrees lost per fF on the
+  first-stage output (`buffer` bench with its 0.5 V point, schematic).
 
 ## Bias
 
