@@ -100,10 +100,11 @@ simulation with `signoff sim` at the corner named.
   (W = 0.6 um) sat in the kit's narrow-width bins, whose threshold moves apart from the wide
   xdrive's at sf. rep then sat 31 to 47 mV above V(first) at sf against 54 to 81 mV at the
   other corners, and at 1.98 V and 70 C Rz times gm of xdrive rose to 12.4. The zero fell
-  below the output pole and lifted the UGF from 2.5 to 3.6 MHz. With xnullr at W = 1.6 um,
-  Rz times gm stays at 7.4 to 9.8, and the margin over vout 0.5 to 1.4 V is 66.8 degrees
-  there and 62.0 degrees at worst (ff), with 0.14 to 0.15 degrees lost per fF on the
-  first-stage output (`buffer` bench with its 0.5 V point, schematic).
+  below the output pole and lifted the UGF at 0.5 to 0.7 V to 3.6 MHz. With xnullr at
+  W = 1.6 um, Rz times gm stays at 7.4 to 9.8, the UGF there is 2.7 MHz, and the margin over
+  vout 0.5 to 1.4 V is 66.8 degrees there and 62.0 degrees at worst (ff). Each fF on the
+  first-stage output now costs 0.12 to 0.15 degrees (`buffer` bench with its 0.5 V point,
+  schematic).
 
 ## Bias
 
