@@ -3,7 +3,7 @@
 .include benches/sequencer.inc
 Xip vdd 0 vtarget vout clk rst_n write refresh_en busy done error
 + seq_clk seq_rst_n seq_write seq_refresh_en seq_comp
-+ seq_up seq_down seq_coarse seq_reset seq_busy seq_done seq_error umatrim
++ seq_up seq_down seq_coarse seq_reset seq_busy seq_done seq_error seq_cmp_on umatrim
 Cload vout 0 5p
 Cbusy busy 0 10f
 Cdone done 0 10f

@@ -5,6 +5,6 @@
 Aseq_in [seq_clk seq_rst_n seq_write seq_refresh_en seq_comp]
 + [d_clk d_rst_n d_write d_refresh_en d_comp] seq_in
 Aseq [d_clk d_rst_n d_write d_refresh_en d_comp]
-+ [d_up d_down d_coarse d_reset d_busy d_done d_error] seq_rtl
-Aseq_out [d_up d_down d_coarse d_reset d_busy d_done d_error]
-+ [seq_up seq_down seq_coarse seq_reset seq_busy seq_done seq_error] seq_out
++ [d_up d_down d_coarse d_reset d_busy d_done d_error d_cmp_on] seq_rtl
+Aseq_out [d_up d_down d_coarse d_reset d_busy d_done d_error d_cmp_on]
++ [seq_up seq_down seq_coarse seq_reset seq_busy seq_done seq_error seq_cmp_on] seq_out

@@ -22,7 +22,7 @@ Vtarget target_source 0 pwl(0 0.70 48u 0.70 48.001u 0.80 95u 0.80 95.001u 0.90 1
 Rtarget target_source vtarget 10k
 
 .control
-save vdd vout vtarget write done error busy xip.comp seq_reset seq_coarse seq_up seq_down vsupply#branch
+save vdd vout vtarget write done error busy xip.comp seq_reset seq_coarse seq_up seq_down seq_cmp_on vsupply#branch
 * The sequencer's own inputs, which the netlist replay drives
 save seq_clk seq_rst_n seq_write seq_refresh_en seq_comp
 * A 50 ns step ceiling runs three times faster than a 2 ns one and moved a 1.05 V write by 0.014 mV at tt.
@@ -31,6 +31,6 @@ let comp = v(xip.comp)
 let idd = -i(vsupply)
 set wr_singlescale
 set wr_vecnames
-wrdata write.txt vdd vout vtarget write done error busy comp seq_reset seq_coarse seq_up seq_down idd seq_clk seq_rst_n seq_write seq_refresh_en seq_comp
+wrdata write.txt vdd vout vtarget write done error busy comp seq_reset seq_coarse seq_up seq_down idd seq_clk seq_rst_n seq_write seq_refresh_en seq_comp seq_cmp_on
 .endc
 .end

@@ -13,7 +13,7 @@ from measure.waveform import RecordError, load
 
 DESIGN = "umatrim_seq"
 BENCH = "umatrim_seq_power"
-OUTPUTS = ["up", "down", "coarse", "reset", "busy", "done", "error"]
+OUTPUTS = ["up", "down", "coarse", "reset", "busy", "done", "error", "cmp_on"]
 RESULTS = Path("build/flow/results/sky130hd/umatrim_seq/base")
 WORK = Path("build/power")
 KIT = "sky130A/libs.ref/sky130_fd_sc_hd"

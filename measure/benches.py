@@ -13,6 +13,8 @@ from measure.writes import LOGIC_COLUMNS, READ_DELAY, describe, find_writes, log
 HOLD_TIME = 100e-6        # droop interval after the read-back
 SUPPLY_WINDOW = 3e-6      # averaging window either side of a supply step
 SUPPLY_SETTLE = 7e-6      # wait after a supply step before averaging
+HOLD_SETTLE = 10e-6       # the analog holding current is taken from this long after done
+HOLD_LEAST = 2e-6         # over at least this long
 
 
 def report(lines, figures):
@@ -62,9 +64,9 @@ def hold_current(record, writes):
     for write in writes:
         if write.done is None:
             continue
-        start, stop = write.done + replay.HOLD_SETTLE, write.end - 0.5e-6
+        start, stop = write.done + HOLD_SETTLE, write.end - 0.5e-6
         inside = (time >= start) & (time <= stop)
-        if stop - start < replay.HOLD_LEAST or not np.all(done[inside]) or not np.all(enabled[inside]):
+        if stop - start < HOLD_LEAST or not np.all(done[inside]) or not np.all(enabled[inside]):
             continue
         charge += mean_over(time, record["idd"], start, stop) * (stop - start)
         spent += stop - start
@@ -98,7 +100,7 @@ def write_figures(record, sequencer_current=None, sequencer_hold=None):
     holding = hold_current(record, writes)
     if holding is None:
         lines.append("hold_current_ua not measured: no write is held in DONE with refresh_en high "
-                     f"for {replay.HOLD_LEAST * 1e6:g} us from {replay.HOLD_SETTLE * 1e6:g} us after done")
+                     f"for {HOLD_LEAST * 1e6:g} us from {HOLD_SETTLE * 1e6:g} us after done")
         return lines, figures
     figures["hold_analog_ua"] = holding * 1e6
     if sequencer_hold is None:

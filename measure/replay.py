@@ -12,7 +12,7 @@ import numpy as np
 from measure.waveform import RecordError, crossings, load
 
 INPUTS = ["clk", "rst_n", "write", "refresh_en", "comp"]
-PHASES = ["up", "down", "coarse", "reset"]
+PHASES = ["up", "down", "coarse", "reset", "cmp_on"]   # the lines that act on the analog blocks
 COLUMNS = ["vdd", "busy", *(f"seq_{name}" for name in INPUTS + PHASES)]
 NETLIST = Path("build/flow/umatrim_seq.spice")
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -27,8 +27,10 @@ TRAIL = 8             # cycles replayed after it
 RESET = 2             # cycles of rst_n held low where a later window starts
 GRID = 5e-9           # output grid of the replay record
 MAX_STEP = 50e-9      # transient step ceiling, which bounds only the quiet stretches
-HOLD_SETTLE = 10e-6   # the holding current is taken this long after done
-HOLD_SPAN = 10e-6     # over at most this long
+# The sequencer settles within a cycle of done, so its holding current is taken soon after it,
+# which keeps the replay short. Over 8 us the timer's first five stages run whole periods.
+HOLD_SETTLE = 1e-6    # the sequencer's holding current is taken this long after done
+HOLD_SPAN = 8e-6      # over at most this long
 HOLD_LEAST = 2e-6     # and at least this long
 TRTOL = 3             # truncation-error tolerance, which sets the step at every clock edge
 
@@ -82,10 +84,11 @@ def busy_intervals(record):
     return list(zip(starts, stops))
 
 
-def hold_span(record, rises):
+def hold_span(record, rises, among=None):
     """The longest stretch of DONE with refresh_en high that starts HOLD_SETTLE after a
     write's done, up to HOLD_SPAN long and ending a cycle ahead of the next request.
 
+    among, where given, holds the indices of the busy intervals whose holds are taken.
     None where no write leaves HOLD_LEAST of such a hold.
     """
     time = record["time"]
@@ -94,6 +97,8 @@ def hold_span(record, rises):
     busy = busy_intervals(record)
     best = None
     for index, (_, stop) in enumerate(busy):
+        if among is not None and index not in among:
+            continue
         start = stop + HOLD_SETTLE
         limit = busy[index + 1][0] - period if index + 1 < len(busy) else float(time[-1]) - period
         end = min(start + HOLD_SPAN, limit)
@@ -404,8 +409,14 @@ def replay_figures(record, header, netlist, folder, max_step=MAX_STEP, trtol=TRT
     """Lines for the log and the figures sequencer_current_ua, sequencer_hold_ua and
     gate_mismatches. The hold figure needs a hold span in the record (hold_span)."""
     rises = clock_edges(record)
-    hold = hold_span(record, rises)
-    spans = windows(record, rises, hold)
+    spans = windows(record, rises)
+
+    # The hold is taken after a write that is replayed anyway, so it only lengthens a window.
+    replayed = [index for index, (start, stop) in enumerate(busy_intervals(record))
+                if any(window.start <= start and stop <= window.stop for window in spans)]
+    hold = hold_span(record, rises, replayed)
+    if hold is not None:
+        spans = windows(record, rises, hold)
     path = deck(record, rises, spans, header, netlist, folder, max_step, trtol)
     replay = simulate(path, supply(record))
     count, cycles, when = mismatches(record, replay, rises, spans)

@@ -1,13 +1,13 @@
 .subckt umatrim vdd vss vtarget vout clk rst_n write refresh_en busy done error
 + seq_clk seq_rst_n seq_write seq_refresh_en seq_comp
-+ seq_up seq_down seq_coarse seq_reset seq_busy seq_done seq_error
++ seq_up seq_down seq_coarse seq_reset seq_busy seq_done seq_error seq_cmp_on
 
 * BLOCKS
 Xbias vdd vss nbias pbias ncas bias
 Xcore vdd vss out fg vrep nbias pbias up up_b down down_b coarse coarse_b reset reset_b
 + umatrim_core
 Xbuffer vdd vss out vout vout nbias pbias ncas buffer
-Xcomparator vdd vss vout vtarget comp nbias pbias ncas vdd comparator
+Xcomparator vdd vss vout vtarget comp nbias pbias ncas cmp_on comparator
 
 * WRITE CONTROL
 * up and down stop on comp here, a gate delay after the trip, ahead of the synchroniser.
@@ -15,6 +15,7 @@ Xseq_up seq_up vss vss vdd vdd phase_up sky130_fd_sc_hd__buf_1
 Xseq_down seq_down vss vss vdd vdd phase_down sky130_fd_sc_hd__buf_1
 Xseq_coarse seq_coarse vss vss vdd vdd coarse sky130_fd_sc_hd__buf_1
 Xseq_reset seq_reset vss vss vdd vdd reset sky130_fd_sc_hd__buf_1
+Xseq_cmp_on seq_cmp_on vss vss vdd vdd cmp_on sky130_fd_sc_hd__buf_1
 Xgate_up comp phase_up vss vss vdd vdd up sky130_fd_sc_hd__and2b_1
 Xgate_down phase_down comp vss vss vdd vdd down sky130_fd_sc_hd__and2_1
 Xup_b up vss vss vdd vdd up_b sky130_fd_sc_hd__inv_1
@@ -47,4 +48,5 @@ Cw_coarse coarse vss 3f
 Cw_coarse_b coarse_b vss 3f
 Cw_reset reset vss 3f
 Cw_reset_b reset_b vss 3f
+Cw_cmp_on cmp_on vss 3f
 .ends umatrim

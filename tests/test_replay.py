@@ -8,12 +8,13 @@ VDD = 1.8
 PERIOD = 250e-9
 STEP = 1e-9
 
-IDLE = (0, 0, 0, 0)
-RESET = (0, 0, 0, 1)
-COARSE_UP = (1, 0, 1, 0)
-COARSE_DOWN = (0, 1, 1, 0)
-FINE = (1, 0, 0, 0)
-FINE_DOWN = (0, 1, 0, 0)
+# up, down, coarse, reset, cmp_on
+IDLE = (0, 0, 0, 0, 0)
+RESET = (0, 0, 0, 1, 1)
+COARSE_UP = (1, 0, 1, 0, 1)
+COARSE_DOWN = (0, 1, 1, 0, 1)
+FINE = (1, 0, 0, 0, 1)
+FINE_DOWN = (0, 1, 0, 0, 1)
 
 
 def record_of(states, writes=(), comp_edges=(), clock_offset=0.5e-9):
@@ -225,7 +226,7 @@ def held_record(gap=80, tail=100, refresh_en=True):
 
 
 def test_hold_span_known_answer():
-    record = held_record()
+    record = held_record(gap=30)
     rises = replay.clock_edges(record)
     busy = replay.busy_intervals(record)
     start, stop = replay.hold_span(record, rises)
@@ -235,10 +236,19 @@ def test_hold_span_known_answer():
     assert stop == pytest.approx(start + replay.HOLD_SPAN, abs=2e-9)
 
 
+def test_hold_span_only_among_the_given_writes():
+    record = held_record()
+    rises = replay.clock_edges(record)
+    busy = replay.busy_intervals(record)
+    start, _ = replay.hold_span(record, rises, among=[0])
+    assert start == pytest.approx(busy[0][1] + replay.HOLD_SETTLE, abs=2e-9)
+    assert replay.hold_span(record, rises, among=[]) is None
+
+
 def test_hold_span_needs_refresh_on_and_room():
     record = held_record(refresh_en=False)
     assert replay.hold_span(record, replay.clock_edges(record)) is None
-    record = held_record(gap=45, tail=45)
+    record = held_record(gap=10, tail=10)
     assert replay.hold_span(record, replay.clock_edges(record)) is None
 
 
@@ -264,7 +274,7 @@ def test_missing_header_or_netlist_fails(tmp_path):
     rises = replay.clock_edges(record)
     spans = replay.windows(record, rises)
     netlist = tmp_path / "seq.spice"
-    netlist.write_text(".subckt umatrim_seq clk rst_n write refresh_en comp up down coarse reset busy done error vdd vss\n.ends\n")
+    netlist.write_text(".subckt umatrim_seq clk rst_n write refresh_en comp up down coarse reset busy done error cmp_on vdd vss\n.ends\n")
     with pytest.raises(RecordError):
         replay.deck(record, rises, spans, tmp_path / "absent.spice", netlist, tmp_path)
     header = tmp_path / "header.spice"
