@@ -91,6 +91,8 @@ demo: rtl flow
 RATES     := rates --corner ss,sf,ff
 RESET     := reset --corner tt,ss,ff,sf,fs
 COMPARE   := comparator --corner tt,ss,ff,sf,fs
+CMP_WAKE  := cmp_wake --corner tt,ss,ff,sf,fs
+CMP_KICK  := cmp_kick --corner tt,ss,ff,sf,fs
 CMP_SWEEP := cmp_sweep --corner ss,sf,tt
 BUF_SWEEP := buf_sweep --corner ss,sf,tt
 BUF_LOW   := buf_low --corner tt,ss,ff,sf,fs --at vdd=1.62
@@ -106,6 +108,8 @@ sweeps: rtl layout
 	$(call sweep,$(RATES),rates,extracted core)
 	$(call sweep,$(RESET),reset,extracted core)
 	$(call sweep,$(COMPARE),comparator,schematic)
+	$(call sweep,$(CMP_WAKE),cmp_wake,schematic)
+	$(call sweep,$(CMP_KICK),cmp_kick,schematic)
 	$(call sweep,$(CMP_SWEEP),cmp_sweep,schematic)
 	$(call sweep,$(BUF_SWEEP),buf_sweep,schematic)
 	$(call sweep,$(BUF_LOW),buf_low,schematic)

@@ -31,11 +31,13 @@ set offset0 = "$&offset_mv"
 * DEVICE GROUPS
 * Each entry is group, device type, instance.
 set devices = ( )
-set devices = ( $devices tail nfet_01v8 xtaila  tail nfet_01v8 xtailb  tail nfet_01v8 xtailc  tail pfet_01v8 xtrefpa1 )
-set devices = ( $devices tail pfet_01v8 xtrefpa2  tail pfet_01v8 xtrefpa3  tail pfet_01v8 xtrefpa4  tail pfet_01v8 xtrefpb1 )
-set devices = ( $devices tail pfet_01v8 xtrefpb2  tail pfet_01v8 xtrefpb3  tail pfet_01v8 xtrefpb4  tail nfet_01v8 xtrefna1 )
-set devices = ( $devices tail nfet_01v8 xtrefna2  tail nfet_01v8 xtrefna3  tail nfet_01v8 xtrefna4  tail nfet_01v8 xtrefnb1 )
-set devices = ( $devices tail nfet_01v8 xtrefnb2  tail nfet_01v8 xtrefnb3  tail nfet_01v8 xtrefnb4 )
+set devices = ( $devices tail nfet_01v8 xtaila  tail nfet_01v8 xtailb  tail nfet_01v8 xtailc  tail pfet_01v8 xref1 )
+set devices = ( $devices tail pfet_01v8 xref2  tail pfet_01v8 xref3  tail pfet_01v8 xref4 )
+set devices = ( $devices tail nfet_01v8 xtrefn1  tail nfet_01v8 xtrefn2  tail nfet_01v8 xtrefn3  tail nfet_01v8 xtrefn4 )
+set devices = ( $devices tail nfet_01v8 xfeeda1  tail nfet_01v8 xfeeda2  tail nfet_01v8 xfeeda3  tail nfet_01v8 xfeeda4 )
+set devices = ( $devices tail nfet_01v8 xfeedb1  tail nfet_01v8 xfeedb2  tail nfet_01v8 xfeedb3  tail nfet_01v8 xfeedb4 )
+set devices = ( $devices tail pfet_01v8 xplocala1  tail pfet_01v8 xplocala2  tail pfet_01v8 xplocala3  tail pfet_01v8 xplocala4 )
+set devices = ( $devices tail pfet_01v8 xplocalb1  tail pfet_01v8 xplocalb2  tail pfet_01v8 xplocalb3  tail pfet_01v8 xplocalb4 )
 set devices = ( $devices pair nfet_01v8_lvt xin1  pair nfet_01v8_lvt xin2 )
 set devices = ( $devices sources pfet_01v8 xsrc1a1  sources pfet_01v8 xsrc1a2  sources pfet_01v8 xsrc1a3  sources pfet_01v8 xsrc1a4 )
 set devices = ( $devices sources pfet_01v8 xsrc1b1  sources pfet_01v8 xsrc1b2  sources pfet_01v8 xsrc1b3  sources pfet_01v8 xsrc1b4 )
@@ -52,7 +54,8 @@ set devices = ( $devices sources pfet_01v8 xsrc2e1  sources pfet_01v8 xsrc2e2  s
 set devices = ( $devices sources pfet_01v8 xsrc2f1  sources pfet_01v8 xsrc2f2  sources pfet_01v8 xsrc2f3  sources pfet_01v8 xsrc2f4 )
 set devices = ( $devices sources pfet_01v8 xsrc2g1  sources pfet_01v8 xsrc2g2  sources pfet_01v8 xsrc2g3  sources pfet_01v8 xsrc2g4 )
 set devices = ( $devices cascodes pfet_01v8 xcas1  cascodes pfet_01v8 xcas2  cascodes pfet_01v8 xpcas  cascodes nfet_01v8 xpcsink1 )
-set devices = ( $devices cascodes nfet_01v8 xpcsink2  loads nfet_01v8 xndio1  loads nfet_01v8 xndio2 )
+set devices = ( $devices cascodes nfet_01v8 xpcsink2  cascodes nfet_01v8 xpcsink3  cascodes nfet_01v8 xpcsink4 )
+set devices = ( $devices loads nfet_01v8 xndio1  loads nfet_01v8 xndio2 )
 set devices = ( $devices second nfet_01v8 xs2aa  second nfet_01v8 xs2ab  second nfet_01v8 xs2ac  second nfet_01v8 xs2ba )
 set devices = ( $devices second nfet_01v8 xs2bb  second nfet_01v8 xs2bc  second pfet_01v8 xpdio1  second pfet_01v8 xpown1 )
 set devices = ( $devices second pfet_01v8 xpcross1  second pfet_01v8 xpdio2  second pfet_01v8 xpown2  second pfet_01v8 xpcross2 )
@@ -60,9 +63,7 @@ set devices = ( $devices third pfet_01v8 xs3aa  third pfet_01v8 xs3ab  third pfe
 set devices = ( $devices third pfet_01v8 xs3ba  third pfet_01v8 xs3bb  third pfet_01v8 xs3bc  third pfet_01v8 xs3bd )
 set devices = ( $devices third nfet_01v8 xgdio1  third nfet_01v8 xgown1  third nfet_01v8 xgcross1  third nfet_01v8 xgdio2 )
 set devices = ( $devices third nfet_01v8 xgown2  third nfet_01v8 xgcross2 )
-set devices = ( $devices gain nfet_01v8 xgtaila  gain nfet_01v8 xgtailb  gain pfet_01v8 xgbiasp1  gain pfet_01v8 xgbiasp2 )
-set devices = ( $devices gain pfet_01v8 xgbiasp3  gain pfet_01v8 xgbiasp4  gain nfet_01v8 xgbiasn1  gain nfet_01v8 xgbiasn2 )
-set devices = ( $devices gain nfet_01v8 xgbiasn3  gain nfet_01v8 xgbiasn4  gain nfet_01v8_lvt xgin1  gain nfet_01v8_lvt xgin2 )
+set devices = ( $devices gain nfet_01v8 xgtaila  gain nfet_01v8 xgtailb  gain nfet_01v8_lvt xgin1  gain nfet_01v8_lvt xgin2 )
 set devices = ( $devices gain pfet_01v8 xgload1  gain pfet_01v8 xgload2  gain pfet_01v8 xinvp  gain nfet_01v8 xinvn )
 
 * SPLIT

@@ -1,4 +1,4 @@
-comparator gain, offset, ramp lag and current at 1.05 V
+comparator gain, offset, ramp lag and current on and off at 1.05 V
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -13,7 +13,11 @@ vramp ramp step pwl(0 -5m 2u -5m 5.333u 5m 7.333u 5m 10.667u -5m 12.667u -5m 12.
 vcommon drive ramp 1.05
 rdrive drive inp 1k
 
-xcomparator vddc 0 inp inn comp nbias pbias ncas vddc comparator
+* POWER-DOWN CONTROL
+vsleep sleep 0 {vdd}
+xon sleep 0 0 vdd vdd cmp_on sky130_fd_sc_hd__buf_1
+
+xcomparator vddc 0 inp inn comp nbias pbias ncas cmp_on comparator
 
 * LOAD
 cload comp 0 10f
@@ -56,5 +60,15 @@ let supply_ua = (i_low + i_high + abs(i_low - i_high))/2*1e6
 let lag_fine_ns = (lag_rise_fine_ns + lag_fall_fine_ns + abs(lag_rise_fine_ns - lag_fall_fine_ns))/2
 let lag_coarse_ns = (lag_rise_coarse_ns + lag_fall_coarse_ns + abs(lag_rise_coarse_ns - lag_fall_coarse_ns))/2
 print lag_fine_ns lag_coarse_ns lag_rise_fine_ns lag_fall_fine_ns lag_rise_coarse_ns lag_fall_coarse_ns supply_ua
+
+* CURRENT WHILE OFF
+* Taken 3 us after cmp_on falls, when the floating internal nodes still leak more than
+* after a long power-down.
+let vsupply = 2*v(half)[0]
+alter @vsleep[pwl] = [ 0 $&vsupply 1u $&vsupply 1.001u 0 ]
+tran 1n 5u
+meas tran i_off avg i(vcomp) from=4u to=5u
+let supply_off_ua = abs(i_off)*1e6
+print supply_off_ua
 .endc
 .end
