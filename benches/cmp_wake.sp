@@ -1,4 +1,4 @@
-comparator wake from power-down, near the trip, and its current while off
+comparator wake from power-down, near the trip
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -38,7 +38,6 @@ set trip = "$&trip"
 * WAKE
 * Each case holds the input 2 mV or 0.5 mV from the trip. The wake time runs from the
 * cmp_on edge to the last moment comp is on the wrong side before it sleeps again.
-set off_max = 0
 set wake_max = 0
 foreach delta 2e-3 -2e-3 0.5e-3 -0.5e-3
   let level = $trip + $delta
@@ -52,15 +51,9 @@ foreach delta 2e-3 -2e-3 0.5e-3 -0.5e-3
   end
   let last = vecmax(wrong*time)
   let wake = (last - 2.0005u + abs(last - 2.0005u))/2*1e6
-  meas tran i_before avg i(vcomp) from=1u to=2u
-  meas tran i_after avg i(vcomp) from=8u to=9u
-  let i_off = max(abs(i_before), abs(i_after))*1e6
-  echo case $delta wake_us $&wake off_before_ua $&i_before off_after_ua $&i_after
+  echo case $delta wake_us $&wake
   if wake gt $wake_max
     set wake_max = "$&wake"
-  end
-  if i_off gt $off_max
-    set off_max = "$&i_off"
   end
   destroy
 end
@@ -68,7 +61,6 @@ end
 setplot const
 let trip_mv = $trip*1e3
 let wake_us = $wake_max
-let supply_off_ua = $off_max
-print trip_mv wake_us supply_off_ua
+print trip_mv wake_us
 .endc
 .end

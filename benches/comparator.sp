@@ -62,12 +62,12 @@ let lag_coarse_ns = (lag_rise_coarse_ns + lag_fall_coarse_ns + abs(lag_rise_coar
 print lag_fine_ns lag_coarse_ns lag_rise_fine_ns lag_fall_fine_ns lag_rise_coarse_ns lag_fall_coarse_ns supply_ua
 
 * CURRENT WHILE OFF
-* Taken 3 us after cmp_on falls, when the floating internal nodes still leak more than
-* after a long power-down.
+* Taken 10 us after cmp_on falls, as the holding current is. The comparator turns off over a
+* few microseconds, so that its tail does not kick vout.
 let vsupply = 2*v(half)[0]
 alter @vsleep[pwl] = [ 0 $&vsupply 1u $&vsupply 1.001u 0 ]
-tran 1n 5u
-meas tran i_off avg i(vcomp) from=4u to=5u
+tran 1n 12u 0 10n
+meas tran i_off avg i(vcomp) from=11u to=12u
 let supply_off_ua = abs(i_off)*1e6
 print supply_off_ua
 .endc

@@ -482,3 +482,140 @@ Found on the way
      - The coarse-down source carries about half the coarse-up current (L = 10 um), so the
        step back lands nearer, and STEP_BACK's timeout is 16 cycles.
      - ``write_time`` at every corner.
+
+Review of the finished design
+-----------------------------
+
+Once every row of the specification was met, the finished design was read again by one
+reviewer with no part in it, who settled each point with single benches at one corner. The
+fixes below make the hold mode: the comparator is off outside a write or a refresh, and only
+a few flip-flops see the clock in DONE. The last column names the rows and runs of
+``signoff/umatrim.toml`` that cover each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - A held value moves with temperature: 1.05 V written at tt and 27 C reads 1030.5
+       and 1071.0 mV at 17 C and 37 C (+2.0 mV/K), because fg sits at VDD - Vsg(T).
+     - high
+     - Refresh is normal service. The datasheet gives the held coefficient per corner,
+       the time a value stays within 2 mV without refresh at 27 C and 70 C, and that a
+       refresh to a fixed target gives up VDD tracking. Cancelling Vsg(T) against the
+       replica is left for later.
+     - ``held_tc`` (stretch row, every corner): the whole IP writes at the corner's
+       temperature and its state is then held 10 K above and below. At tt it reads
+       +2.03 mV/K, with the hold at the writing temperature 0.002 mV from the written
+       value.
+   * - U2
+     - Buffer phase margin 56.6 to 56.9 degrees at sf, 1.98 V, 70 C with vout at 0.5 to
+       0.7 V, and each fF on the first-stage output costs 0.23 degrees.
+     - medium
+     - The nulling replica pfet xnullr is 1.6 um wide instead of 0.6 um. In the narrow
+       bins its threshold left xdrive's at sf, and Rz times gm of xdrive reached 12.4.
+       It now stays within 7.4 to 9.8, and a fF costs 0.12 to 0.15 degrees.
+     - ``buffer_pm_crossed`` (own row, at least 55 degrees, schematic): 66.8 degrees.
+       ``buffer`` gained a point at 0.5 V, and every locked corner has 62.0 degrees or
+       more.
+   * - U3
+     - Holding current of 13.5 to 14.8 uA at tt with the comparator running and every
+       flip-flop of the sequencer clocked in DONE.
+     - medium
+     - Hold mode. The comparator is switched off by cmp_on, and the sequencer clocks
+       three flip-flops, a clock gate and the first stage of a ripple refresh timer in
+       DONE.
+     - ``hold_current`` (own row at tt, at most 10 uA), from the holds between the
+       pattern's writes with refresh_en high, and the routed sequencer's share replayed on
+       transistors. The write bench prints it at every corner.
+   * - U4
+     - A target step kicks the held vout through the comparator's input pair. On the
+       first IP bench of this step (0.70 V held, vtarget 0.70 to 1.40 to 0.70 V) vout
+       moved by 10.2 mV while the target was high and 23.2 mV at its fall, at tt.
+     - medium
+     - While the comparator is off, the pair's tail and drains are clamped to VDD, so a
+       target step meets fixed nodes only. No switch is placed in series with vout.
+     - ``target_kick`` (own row, at most 0.2 mV, every corner): 0.012 mV at tt.
+   * - U5
+     - The refresh of normal service ran only in RTL. Each refresh at tt pulled vout
+       1.17 to 1.19 mV below the target for 2.75 us.
+     - low
+     - The refresh bench on transistors now starts with a refresh from the held value,
+       ahead of its supply step.
+     - ``refresh_excursion`` (own row, at most 2 mV, every corner), judged against the
+       target that the refresh ends on.
+
+Review of the hold-mode plan
+----------------------------
+
+The plan for the hold mode and the drawn blocks went to one reviewer with only the
+specification, the new plan and the as-built netlists, sequencer and datasheet, who worked
+cases by hand. V4 and V5 concern the bank of four cells, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Pulling the comparator's tail and gain-stage references low leaves the 14
+       folding-source stacks on pbias, so the comparator draws about 10 uA while "off".
+       Series switches in each pbias stack would kick the shared bias at every refresh.
+       With refresh on, 14 of 35 flip-flops stay clocked.
+     - high
+     - The comparator's own references hang on one switched stack of pbias units, which
+       feeds a local reference tref and a local pfet diode plocal. Only four gates of the
+       comparator sit on pbias, and none on nbias. The refresh timer is a ripple counter.
+     - The ``comparator`` bench prints its current 10 us after cmp_on falls at every
+       corner, and ``hold_current``.
+   * - V2
+     - A pass gate in front of the comparator at ss or sf, 1.62 V, 0 C is off or near
+       threshold and drives 0.2 to 0.3 pF of input gate.
+     - high
+     - The single cell has no switch in series with vout. The clamps of U4 take its place.
+     - ``write_error`` and ``write_time`` at every corner (the comparator's lag is
+       unchanged by the hold mode).
+   * - V3
+     - cmp_on raised in DECIDE makes DECIDE read the forced-low comp, so upward drift is
+       never removed, and a clock-gated synchroniser keeps the last FINE's "above" into
+       the next write.
+     - high
+     - cmp_on rises with RESET and with an 8-cycle WAKE state ahead of a refresh's
+       DECIDE. The comp synchroniser runs whenever cmp_on is high and is cleared when it
+       falls. The comparator is valid within 1.5 us of cmp_on.
+     - The sequencer's testbench (``logic``): refreshes from above and below, a write
+       after a long hold, the clock stopped in DONE and IDLE. ``cmp_wake`` at every
+       corner. The planted fault ``sequencer_skips_wake`` fails ``logic_bench``.
+
+Found on the way
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The first refresh from the held value on transistors, at tt: cmp_on's edges moved
+       the comparator's tail by about a volt within tens of ns, which pulled vout through
+       the pair's gate capacitance by -6 mV at the wake and +9.6 mV at the return to
+       DONE, and the 10 kohm target node by 311 mV.
+     - high
+     - The tail carries 1 pF and a weak clamp, and tref and pcas fall through their own
+       diodes, with tref pulled down only once a slow node has charged (about a
+       microsecond), so the cascodes stay on while the fold current dies away.
+     - ``refresh_excursion`` at every corner, ``cmp_kick`` and ``cmp_wake`` in
+       ``make sweeps``.

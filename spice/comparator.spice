@@ -156,15 +156,23 @@ xinvp comp out2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xinvn comp out2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * POWER-DOWN
-* cmp_on low pulls plocal and pcas to VDD and tref to vss, so every current stops. The
+* cmp_on low cuts the feed of tref and pulls plocal to VDD, so every current stops. The
 * pair's tail and drains go to VDD, which keeps the pair off with its channel empty, so a
 * target step meets clamped nodes only. out2 goes high, so comp reads low.
+* The tail swings about a volt at each edge of cmp_on and pulls vout through the pair's gate
+* capacitance. A fast edge kicked the held vout by 6 to 11 mV, so the tail carries 1 pF and a
+* weak clamp, and tref and pcas fall by their own diodes rather than through pull-downs,
+* which keeps the cascodes on while the fold current dies away.
 xonp cmp_off cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xonn cmp_off cmp_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslowa slowa cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ two long devices charge slow over about a microsecond
+xslowb slow cmp_on slowa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslowreset slow cmp_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcslow slow vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.13 pF
+xofftref tref slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls tref down once the fold current has died away
 xoffplocal plocal cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xoffpcas pcas cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xofftref tref cmp_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xofftail tail cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider than the others, a target edge couples onto tail
+xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, the tail moves over hundreds of ns and the buffer keeps vout
+xofftail tail cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so the tail rises over about a microsecond
 xoffdrain1 drain1 cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoffdrain2 drain2 cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoffout2 out2 cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -182,6 +190,7 @@ xwakeoff wake cmp_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 xwakeend wake tref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xwakeplocal plocal wake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xwaketref vdd wake tref vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 
 * WIRE LOADS
 cw1 tail vss 2f
