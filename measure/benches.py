@@ -247,11 +247,14 @@ def refresh_figures(record):
         lines.append("refresh excursion not measured: no refresh ended and was read back "
                      "ahead of the supply step")
     else:
+        # The comparator's input pair kicks the target node at cmp_on's edges through its
+        # source resistance, so the target is read a microsecond ahead of the refresh.
         start, stop = held[0]
+        target = value_at(time, vtarget, start - 1e-6)
         inside = (time >= start) & (time <= stop + READ_DELAY)
-        away = vout[inside] - vtarget[inside]
+        away = vout[inside] - target
         worst = away[np.argmax(np.abs(away))]
-        error = value_at(time, vout, stop + READ_DELAY) - value_at(time, vtarget, stop)
+        error = value_at(time, vout, stop + READ_DELAY) - target
         lines.append(f"refresh from the held value from {start * 1e6:.2f} to {stop * 1e6:.2f} us: "
                      f"vout {worst * 1e3:+.3f} mV from the target at most, error {error * 1e3:+.3f} mV "
                      "after it")

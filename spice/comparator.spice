@@ -16,6 +16,13 @@ xref2 ref2 pbias ref1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 xref3 ref3 pbias ref2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xref4 refsw pbias ref3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrefsw tref cmp_on refsw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=0.5 for low leakage while off
+* Off, the stack's current is steered into a dump stack at tref's level rather than stopped,
+* because a stack whose drain jumps to VDD kicks pbias, and every block shares it.
+xrefdump dump cmp_off refsw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdump1 dump dump dump1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the tref diode, so refsw stays put
+xdump2 dump1 dump dump2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdump3 dump2 dump dump3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdump4 dump3 dump vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtrefn1 tref tref trefn1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a stack of 4 at I_B/4 sets I_B in each single unit
 xtrefn2 trefn1 tref trefn2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtrefn3 trefn2 tref trefn3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -156,7 +163,8 @@ xinvp comp out2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xinvn comp out2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * POWER-DOWN
-* cmp_on low cuts the feed of tref and pulls plocal to VDD, so every current stops. The
+* cmp_on low steers the feed of tref away and pulls plocal to VDD, so every current stops
+* but the feed's I_B/4. The
 * pair's tail and drains go to VDD, which keeps the pair off with its channel empty, so a
 * target step meets clamped nodes only. out2 goes high, so comp reads low.
 * The tail swings about a volt at each edge of cmp_on and pulls vout through the pair's gate
@@ -165,10 +173,12 @@ xinvn comp out2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 * which keeps the cascodes on while the fold current dies away.
 xonp cmp_off cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xonn cmp_off cmp_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xslowa slowa cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ two long devices charge slow over about a microsecond
-xslowb slow cmp_on slowa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslowa slowa cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ four long devices charge slow over a few microseconds
+xslowb slowb cmp_on slowa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslowc slowc cmp_on slowb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslowd slow cmp_on slowc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xslowreset slow cmp_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcslow slow vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.13 pF
+xcslow slow vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF
 xofftref tref slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls tref down once the fold current has died away
 xoffplocal plocal cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, the tail moves over hundreds of ns and the buffer keeps vout
@@ -212,4 +222,5 @@ cw16 cmp_off vss 2f
 cw17 cmp_late vss 3f $ with the bottom plate of xwake
 cw18 wake vss 2f
 cw19 refsw vss 1f
+cw20 dump vss 1f
 .ends

@@ -97,3 +97,13 @@ def test_excursion_needs_a_refresh_read_back_ahead_of_the_step():
     _, figures = benches.refresh_figures(refresh_record(step_at=30e-6, refresh=(40e-6, 50e-6),
                                                         held=(16e-6, 27e-6), dip=-1e-3))
     assert "excursion_mv" not in figures
+
+
+def test_excursion_is_judged_against_the_target_ahead_of_the_refresh():
+    # A kick on the target node itself, as cmp_on's edges give through its source
+    # resistance, must not count as an excursion of vout.
+    record = refresh_record(step_at=30e-6, refresh=(40e-6, 50e-6), held=(16e-6, 20e-6))
+    time = record["time"]
+    record["vtarget"][(time >= 16.5e-6) & (time < 16.6e-6)] = 1.3
+    _, figures = benches.refresh_figures(record)
+    assert figures["excursion_mv"] == pytest.approx(0.5, abs=1e-6)

@@ -18,6 +18,14 @@ condition of the same paper's section IV. VDD minus the output then stays fixed 
 The core (hold cell, write source and the vrep replica) is drawn by `layout/umatrim_core.py`
 and every row that the specification states as extracted runs on its extracted netlist.
 
+Between writes the IP holds in a low-current mode. The sequencer switches the comparator on
+with cmp_on only for a write or a refresh (a refresh wakes it for 8 cycles first), and its
+input pair's tail and drains are clamped while it is off, so a step of vtarget leaves the
+held output alone. In DONE only a clock gate, three flip-flops and the first stage of a ripple
+refresh timer see the clock, and the host may stop the clock in IDLE, or in DONE with
+refresh_en low. A held value follows the hold input's Vsg over temperature (about 2 mV/K), so
+refresh is part of normal service.
+
 ```
  vtarget ─────────────────────────────┐
                                ┌──────▼───────┐  comp = vout > vtarget
@@ -66,10 +74,10 @@ everything that failed stands in `signoff/pending`.
 | `make layout-png` | redraws `doc/umatrim_core_layout.png` from that GDS |
 | `make flow` | runs the sequencer through the OpenROAD flow into `build/flow` and writes its routed netlist on the kit's cells to `build/flow/umatrim_seq.spice` |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/` |
-| `make sweeps` | the design-review runs (write-source rates, reset, comparator and buffer common-mode sweeps), printed to `doc/results` |
+| `make sweeps` | the design-review runs (write-source rates, reset, comparator and buffer common-mode sweeps, the comparator's wake and the kick of its cmp_on edges), printed to `doc/results` |
 | `make crossed` | each block's shortest bench at the crossed corners of `sweeps/crossed.toml`, printed to `doc/results/crossed.txt` |
 | `make times` | one timed run of each row bench at tt, printed to `doc/results/times.txt` |
-| `make power` | the flow's power report on the routed sequencer over the busy intervals of the tt write record that `make test` leaves, printed to `doc/results/power.txt` |
+| `make power` | the flow's power report on the routed sequencer over the busy intervals of the tt write record that `make test` leaves (or that `make demo` makes, where there is none), printed to `doc/results/power.txt` |
 | `make logic` | runs the sequencer's testbench and its reset test in Icarus, with their logs in `build/logic` |
 | `make model-report` | the model and drift benches at every corner, then the model's write-error histograms and drift records, into `doc/results/model_report.txt`, `doc/model_histograms.png` and `doc/model_drift.png` |
 

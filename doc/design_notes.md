@@ -168,6 +168,34 @@ simulation with `signoff sim` at the corner named.
 - **A cross-coupled first-stage load slowed a low fold current.** It lowers the differential
   conductance of the fold node, so plain diodes are used there.
 
+- **The comparator drew 10 uA "off" with its references pulled low.** Its 14 folding-source
+  stacks sat on pbias, so cutting the tail left the fold diodes carrying the whole source
+  current. Its references now hang on one switched stack of pbias units that feeds a local
+  reference tref and a local pfet diode plocal, and only four of its gates sit on pbias.
+  Off, it draws 0.11 to 0.41 uA 10 us after cmp_on falls (`comparator` bench, every corner,
+  schematic), and less later.
+- **Waking took over 3 us.** plocal carries about 0.65 pC between VDD and its level, and the
+  I_B/2 feed moves it at about 0.4 V/us. A MIM kick from a late copy of cmp_on pulls plocal
+  down and tref up until tref ends the kick. The comparator is valid 0.64 to 1.45 us after
+  cmp_on rises, slowest at ss (`cmp_wake`, 0.5 mV and 2 mV from the trip).
+- **A single W = 2 um, L = 8 um device copied 9 % less than a stack of four units,** which
+  gave 94 ns of lag at tt. The pbias copy is a stack of four W = 2 um, L = 2 um units.
+- **cmp_on's edges kicked the held vout by 6 to 11 mV.** The pair's tail swings about a volt
+  between its clamp at VDD and its working level, within tens of ns, and pulls vout through
+  the pair's gate capacitance (and the 10 kohm target node by 311 mV). The first refresh from
+  the held value on transistors read -6 mV at the wake and +9.6 mV at the return to DONE at
+  tt. The tail now carries 1 pF (MIM) and a weak clamp (L = 20 um). Pulling pcas and tref
+  down at once still cut the cascodes before the fold current had died away and threw the
+  drains up, so both now fall through their own diodes, and tref is pulled down only once a
+  slow node has charged, about 1.8 us later. An early version of that node fired after
+  0.45 us and added its own 0.7 mV step. The kicks are 0.78 to 1.31 mV at the wake and 0.73
+  to 0.90 mV at the return over the corners (`cmp_kick`, schematic), and the wake at ss takes
+  1.45 us against 0.84 us before.
+- **A weak clamp on the drains made the return kick worse** (1.33 against 0.85 mV at tt), so
+  the drains keep their strong clamps.
+- **ngspice keeps seven digits in a measure,** so a vout move of microvolts read exactly zero.
+  `cmp_kick` takes vout relative to its starting level.
+
 ## Sequencer
 
 - **A fine phase ended before its current ran.** With the reset level at the target (0.80 V at
@@ -221,6 +249,20 @@ simulation with `signoff sim` at the corner named.
   strobe_held_across_reset_release). The synchroniser now samples the pin's level as well
   as the latch.
 
+- **The clock tree overfilled the core.** With the ripple refresh timer, CTS built and
+  balanced a tree for every timer stage (17 delay buffers), and detailed placement failed.
+  Only the gated clock gets a tree now. A tree on clk itself, balanced against the clock gate,
+  took ten clkbuf_16 that all switch in DONE.
+- **The timer's nets had no capacitance in the replay.** The SPEF escapes the dot in the
+  generate-block names, so flow/netlist.py found none. The timer is a plain vector.
+- **The timer's generated clocks vanished after synthesis,** which renamed its stage nets.
+  The constraints find the stages by following the flip-flops that timer_run clears.
+- **The hold current's replay doubled the write bench.** Taken 10 us after done over 10 us,
+  the sequencer's hold added 80 cycles to the replayed write, and the tt write bench took 35
+  CPU-minutes on a loaded machine. The sequencer settles within a cycle of done, so its share
+  is taken from 1 us after done over 8 us, after a write that is replayed anyway, and the
+  analog share alone waits 10 us.
+
 ## System benches
 
 - **A 47 us write took 3 minutes.** A TSTEP of 2 ns also set the largest time step to 2 ns.
@@ -230,6 +272,16 @@ simulation with `signoff sim` at the corner named.
   for writes within the 10 mV read-back tolerance, so a sample at +10.6 mV gave no value
   and the sigma row could not be judged. Every write that reaches done without error now
   prints its error, and the tolerance only counts it as a failed write.
+
+- **A temperature change cannot be made inside one transient.** ngspice reads the
+  temperature when an analysis starts, and `resume` after `option temp` keeps the old one. The
+  held-coefficient bench therefore writes at the corner's temperature, keeps every node's
+  voltage at the end, and starts three holds from that state with `uic`, at the writing
+  temperature and 10 K either side. The hold at the writing temperature reads 0.002 mV from
+  the written value at tt, so the state carries the written charge.
+- **The refresh excursion read 302 mV.** Measured against the target node, it took in the
+  kick of cmp_on's edges on that node through its 10 kohm source. The target is read a
+  microsecond ahead of the refresh.
 
 ## Model
 
