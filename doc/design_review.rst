@@ -614,8 +614,18 @@ Found on the way
        the pair's gate capacitance by -6 mV at the wake and +9.6 mV at the return to
        DONE, and the 10 kohm target node by 311 mV.
      - high
-     - The tail carries 1 pF and a weak clamp, and tref and pcas fall through their own
-       diodes, with tref pulled down only once a slow node has charged (about a
-       microsecond), so the cascodes stay on while the fold current dies away.
-     - ``refresh_excursion`` at every corner, ``cmp_kick`` and ``cmp_wake`` in
-       ``make sweeps``.
+     - The tail carries 0.5 pF and a weak clamp, and tref falls through its own diode,
+       pulled down only once a slow node has charged (about 1.8 us), when the fold current
+       has died away. The comparator's one pbias stack is steered into a dump while off,
+       so its drain no longer kicks pbias.
+     - ``refresh_excursion`` at every corner (still missed at ff, in ``signoff/pending``),
+       ``cmp_kick`` and ``cmp_wake`` in ``make sweeps``.
+   * - H2
+     - The slow turn-on cost charge at every write. With 1 pF on the tail the later stages
+       ran at several times their current during each wake, and the drain clamps fed the
+       fold nodes at each return. The CI run of commit 47899e5 read 20.17 uA while writing
+       at tt, over the 20 uA limit.
+     - high
+     - pcas is pulled to VDD while off, and the tail carries 0.5 pF. The wake's extra
+       charge fell from 35 to 20 pC and the return's from 44 to 3 pC in ``cmp_kick``.
+     - ``write_current`` at tt.

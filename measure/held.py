@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+from measure.benches import report
 from measure.waveform import RecordError
 from measure.writes import TOLERANCE
 from model.decks import ip
@@ -154,10 +155,7 @@ def main():
     except (SimulationError, RecordError) as exc:
         print(f"held_tc: {exc}", file=sys.stderr)
         return 1
-    for line in lines:
-        print(line)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(lines, figures)
     return 0
 
 

@@ -163,14 +163,15 @@ xinvp comp out2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xinvn comp out2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * POWER-DOWN
-* cmp_on low steers the feed of tref away and pulls plocal to VDD, so every current stops
-* but the feed's I_B/4. The
-* pair's tail and drains go to VDD, which keeps the pair off with its channel empty, so a
-* target step meets clamped nodes only. out2 goes high, so comp reads low.
+* cmp_on low steers the feed of tref away and pulls plocal and pcas to VDD, so every current
+* stops but the feed's I_B/4. The pair's tail and drains go to VDD, which keeps the pair off
+* with its channel empty, so a target step meets clamped nodes only. out2 goes high, so comp
+* reads low.
 * The tail swings about a volt at each edge of cmp_on and pulls vout through the pair's gate
-* capacitance. A fast edge kicked the held vout by 6 to 11 mV, so the tail carries 1 pF and a
-* weak clamp, and tref and pcas fall by their own diodes rather than through pull-downs,
-* which keeps the cascodes on while the fold current dies away.
+* capacitance. A fast edge kicked the held vout by 6 to 11 mV, so the tail carries 0.5 pF and a
+* weak clamp, and tref falls by its own diode, pulled down only once the fold current has died
+* away. The tail's capacitor is no larger because the later stages run at several times their
+* current while the pair is still off at a wake, which costs charge at every write.
 xonp cmp_off cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xonn cmp_off cmp_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xslowa slowa cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ four long devices charge slow over a few microseconds
@@ -180,8 +181,9 @@ xslowd slow cmp_on slowc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.1
 xslowreset slow cmp_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcslow slow vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF
 xofftref tref slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls tref down once the fold current has died away
+xoffpcas pcas cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoffplocal plocal cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, the tail moves over hundreds of ns and the buffer keeps vout
+xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, the tail moves over hundreds of ns and the buffer keeps vout
 xofftail tail cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so the tail rises over about a microsecond
 xoffdrain1 drain1 cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoffdrain2 drain2 cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

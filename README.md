@@ -44,9 +44,11 @@ Every row of the specification, the project's own rows and the source and run of
 are in the datasheet, `doc/datasheet.md`, with the supply current split by block, the write
 error split into its terms per corner, the model's histograms and drift records, and the area.
 
-The last whole CI runs (`.ci/run` on fresh clones of commits 7aa6384 and 21c0f48, with the
-same figures) ended both configurations in SIGNOFF PASS, with every row of the specification
-met and `signoff/pending` empty.
+The last green CI runs (`.ci/run` on fresh clones of commits 7aa6384 and 21c0f48) were of the
+design before the hold mode. The CI run of commit 47899e5, the first with the hold mode, ended
+the spec check of `signoff/umatrim.toml` in SIGNOFF FAIL: the comparator's slow turn-on raised
+the current while writing to 20.17 uA at tt against the specification's 20 uA. The comparator
+was changed after it (datasheet, section Performance) and has not been through a whole CI run.
 
 ![Write pattern at tt](doc/write_tt.png)
 
@@ -107,13 +109,13 @@ the flow, and runs
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit 21c0f48 took 27.8 minutes on 8 cores with nothing else
-running (`make test` 1586 s, 166 CPU-minutes, with the install and the build ahead of it in
-under 2 minutes). The spec check of `signoff/umatrim.toml` took 1181 s, its three planted
-faults 382 s (the stuck comparator reruns the model bench at every corner), and the drawn
-core's configuration under a minute. Summed over its run folders, the spec check spent 56
-minutes in the write bench (about 5 minutes for the pattern and 6 for the replay of the routed
-sequencer at each corner), 24 in the 30 low-trim samples, 18 in droop, 15 in the 30 mismatch
-samples, 14 in supply, 9 in the model bench, 8 in refresh and the rest in seconds. By that
-CPU time a 2-core machine needs about 85 minutes. `doc/results/times.txt` holds one timed
-run of each row bench at tt from the first cut, on the schematic, and has not been redone.
+The CI run of commit 47899e5 on 8 cores spent 3928 s (65 minutes) in the spec check of
+`signoff/umatrim.toml` alone, against 1181 s for commit 21c0f48, with every core busy most of
+that time, so well over the 200 CPU-minutes that a 2-core machine can take within CI's limit.
+The write bench's pattern took 16 to 20 CPU-minutes a corner on transistors, against about 5
+before, and its replay of the routed sequencer 774 to 889 s of CPU a corner for 100 to 106
+cycles. The new benches add little of it (target_kick about 2 CPU-minutes a corner, held_tc
+about 1.5, refresh 6). Where the write bench's extra time comes from was not found: a 60 us
+deck of one write took the same time with refresh_en high and low. This must be cut before
+the next landing. `doc/results/times.txt` holds one timed run of each row bench at tt from
+the first cut, on the schematic, and has not been redone.

@@ -7,7 +7,16 @@ is VDD minus the output and the output follows the supply. A write is closed-loo
 continuous-time comparator watches the buffered output and stops a subthreshold charging
 current the moment the output crosses the target, so injection, amplifier and buffer offset
 fall inside the loop. A SystemVerilog sequencer runs each write and refreshes the value from
-the target at a fixed interval.
+the target at a fixed interval. Between writes the IP holds in a low-current mode, with the
+comparator switched off.
+
+The storage node fg is the gate of the hold amplifier's pfet_01v8 input, and out is the
+amplifier's output, which the buffer copies to vout. Each write current is steered between
+fg and a dump node held at vrep, the level of a diode-connected replica of the hold input,
+so a current source never leaves saturation. Every switch on fg is a T-switch: two NMOS
+switches in series, whose middle node is clamped to vrep while they are off, so an off
+switch sees no voltage across it. Every current in the IP is a multiple of I_B, the bias
+cell's unit current of about 0.5 uA.
 
 ```
  vtarget ─────────────────────────────┐
@@ -86,7 +95,83 @@ clock, which is on in every state but IDLE and DONE.
 The state is coded in five bits with every legal code of even weight, and cmp_on is the top
 bit. One wrong bit gives an odd code, which drives nothing and ends in IDLE with error set.
 
+## Hold mode
+
+After a write the IP holds with the comparator off. The sequencer raises cmp_on from the
+first cycle of RESET or WAKE and lowers it in DONE, IDLE and on an error. While it is low the
+comparator's references are off, its input pair's tail and drains are clamped to VDD and comp
+reads low, so the write-control gates see "below" and every phase line is already low. A step
+of vtarget then meets fixed nodes only and leaves vout alone. The comparator turns on and off
+over about a microsecond (a 0.5 pF tail with a weak clamp, and references that fall through
+their own diodes), because a fast edge of its tail pulled the held vout by 6 to 11 mV through
+the pair's gate capacitance. In DONE only the clock gate, three flip-flops and the first stage
+of the ripple refresh timer see every clock edge.
+
+| Quantity | Figure | Bench and source |
+|---|---|---|
+| Holding current at tt, in DONE with refresh_en high (own row, at most 10 uA) | 9.47 uA (9.09 analog, 0.38 sequencer) | `write`, extracted core and routed sequencer on transistors, CI run of commit 47899e5 |
+| Move of the held vout while vtarget steps 0.70 to 1.40 to 0.70 V (own row, at most 0.2 mV) | 0.015 mV (0.010 to 0.015 over the corners) | `target_kick`, ff, same CI run (before the hold mode: 23.2 mV at tt) |
+| Largest excursion of vout from the target during a refresh from the held value (own row, at most 2 mV) | 2.21 mV at ff, 2.08 at sf, 1.41 to 1.79 elsewhere: not met, in `signoff/pending` | `refresh`, same CI run |
+| Comparator valid after cmp_on rises, 0.5 mV and 2 mV from the trip | 0.64 to 1.44 us (ss), with 1 pF on its tail | `cmp_wake`, schematic, commit ad428aa |
+
+The holding current at every corner, from the same CI run, is the write bench's analog current
+from 10 us after each write's done to a cycle ahead of the next request, with refresh_en high,
+plus the routed sequencer's current on transistors from 1 us after done over 8 us:
+
+| Corner | Analog | Sequencer | Holding current |
+|---|---|---|---|
+| tt | 9.09 uA | 0.38 uA | 9.47 uA |
+| ss | 7.75 uA | 0.74 uA | 8.48 uA |
+| ff | 11.36 uA | 0.51 uA | 11.87 uA |
+| sf | 8.16 uA | 0.33 uA | 8.48 uA |
+| fs | 10.48 uA | 0.45 uA | 10.93 uA |
+
+The comparator's own current 10 us after cmp_on falls was 0.11 to 0.41 uA over the corners
+(`comparator` bench, schematic, commit ad428aa), and it keeps falling after that. A refresh every 1.02 ms adds its own charge on top of the holding current.
+
+## Held value over temperature
+
+fg sits at VDD minus the hold input's Vsg, and the charge on Ci fixes out minus fg, so a held
+value follows Vsg over temperature. The `held_tc` bench writes 1.05 V at the corner's
+temperature, keeps every node's voltage at the end of the write, and starts holds from that
+state at the writing temperature and 10 K either side. The hold at the writing temperature
+reads within 0.002 mV of the written value at tt, so the state carries the written charge.
+
+| Corner | Writing temperature | Held coefficient |
+|---|---|---|
+| tt | 27 C | +2.03 mV/K |
+| ss | 0 C | +2.02 mV/K |
+| ff | 70 C | +2.01 mV/K |
+| sf | 0 C | +2.04 mV/K |
+| fs | 70 C | +1.99 mV/K |
+
+These are stretch figures against 0.2 mV/K (the CI run of commit 47899e5, whole IP, extracted
+core). A held value therefore moves by 2 mV for about a degree of temperature change, and at
+a steady 70 C fg's leakage moves it by 0.53 to 0.68 mV in 1 ms (`drift`, model, same run), so
+it stays within 2 mV of the written value for about 3 ms without refresh at 70 C. The leakage
+at 27 C was not run. Refresh is therefore part of normal service: with refresh_en high the
+timer rewrites the value every 1.02 ms. A refresh writes vout back to vtarget as it then is,
+which gives up the VDD tracking of the held charge (see the ports), so a host that wants both
+gives a VDD-referenced target.
+
 ## Performance
+
+The table below is from the CI runs of the design before the hold mode. The CI run of commit
+47899e5 (`.ci/run` on a fresh clone, the hold mode with a 1 pF tail on the comparator, extracted
+core, every other block schematic) ended `signoff/umatrim.toml`'s spec check in SIGNOFF FAIL:
+23 of 25 items passed, and the current while writing read 20.17 uA at tt (16.99 analog, 3.18
+sequencer) against at most 20 uA, with refresh_excursion the other miss. Its other figures were
+0 failed writes at every corner, write error 1.18 mV (sf), write-error sigma 1.35 mV (30
+samples), full-scale write 27.8 us (ss), droop 0.068 mV (ff, 70 C), supply tracking -64.3 dB
+(ss), buffer margin 61.7 degrees (ff) and 66.4 degrees at sf, 1.98 V, 70 C, hold margin 78.3
+degrees, bias settling 1.19 us (sf), model agreement 0.227 mV (sf), low trim -46.9 dB, 0 gate
+mismatches, and the logic and flow rows met (setup slack 18.78 ns, hold slack 0.030 ns). The
+comparator of the commit after it has 0.5 pF on its tail and pcas pulled to VDD while off,
+which cut the extra charge of each wake from 35 to 20 pC and of each return from 44 to 3 pC
+(`cmp_kick`, schematic). A two-write deck at tt read 15.68 uA of analog current while busy with
+it, against 16.40 uA with the 1 pF comparator and 13.95 uA with the comparator always on,
+which puts the pattern's current while writing near 19.4 uA. That design has not been through
+a whole CI run.
 
 The figures come from `.ci/run` on a fresh clone of commit 7aa6384, which ran `signoff run`
 on `signoff/umatrim.toml` at the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high R and C), ff
@@ -95,30 +180,30 @@ on `signoff/umatrim.toml` at the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, hig
 the same figures. "Extracted core" means the core's extracted netlist (capacitance only) with the bias, comparator, buffer and kit gates as
 schematics with estimated wire loads.
 
-| Row | Limit | Figure | Worst corner | Source and run |
-|---|---|---|---|---|
-| Pattern writes that fail (9 writes, 0.70 to 1.40 V and back) | 0 | 0 | every corner | extracted core, CI |
-| Systematic write error over 0.7 to 1.4 V | at most 2 mV | 1.01 mV (0.70 to 1.01 over the corners) | sf | extracted core, CI |
-| Write-error sigma, 30 fixed-seed samples | at most 3 mV | 1.56 mV | tt | extracted core, CI |
-| Full-scale write from reset | at most 40 us | 27.5 us (17.0 to 27.5) | ss | extracted core, CI |
-| Droop over 100 us at 70 C | at most 2 mV | 0.068 mV | ff | extracted core, CI |
-| Change in VDD minus the output per change in VDD | at most -40 dB | -64.4 dB | ss | extracted core, CI |
-| Supply current while writing, tt | at most 20 uA | 18.76 uA (14.28 analog, 4.47 sequencer) | tt | extracted core and routed sequencer on transistors, CI |
-| Buffer phase margin into 5 pF | at least 55 deg | 61.2 deg | ff | schematic, CI |
-| Hold-cell loop phase margin | at least 45 deg | 77.3 deg | sf | extracted core, CI |
-| Bias settling after the supply ramp | at most 10 us | 1.70 us | ff, 1 us ramp | schematic, loaded by the blocks, CI |
-| Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 5.19 uV, an estimate from .noise | tt | extracted core, CI |
-| Model against transistors on write error | at most 1 mV | 0.139 mV | sf | model against extracted-core writes, CI (and `make model-report`) |
-| Droop over 1 ms at 70 C (stretch) | at most 5 mV | 0.683 mV | ff | model, leakage from the extracted core, CI (and `make model-report`) |
-| Sequencer testbench failures | 0 | 0 of 1260 checks | | RTL, CI |
-| Unknown sequencer outputs after reset | 0 | 0 | | RTL in Icarus, CI |
-| Routing and DRC violations of the sequencer | 0 | 0 | | OpenROAD flow, CI |
-| Worst setup slack, slow and fast, 5% derate | at least 0 | 18.62 ns | slow | OpenSTA on the routed netlist, CI |
-| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.101 ns | fast | OpenSTA on the routed netlist, CI |
-| Routed sequencer against its RTL on transistors (own row) | 0 cycles | 0, over 64 to 83 cycles a corner | every corner | routed netlist on transistors, CI |
-| Error after a refresh that follows a 100 mV supply step (own row) | at most 2 mV | 0.904 mV (0.662 to 0.904) | ff | extracted core, CI |
-| RESET entered during that refresh (own row) | 0 | 0 | every corner | extracted core, CI |
-| Low trim after a supply fall, 30 samples (own row) | at most -40 dB | -46.4 dB | tt, sample 9 | extracted core, CI |
+| Row | Limit | Figure | Worst corner | Bench | Source and run |
+|---|---|---|---|---|---|
+| Pattern writes that fail (9 writes, 0.70 to 1.40 V and back) | 0 | 0 | every corner | `write` | extracted core, CI |
+| Systematic write error over 0.7 to 1.4 V | at most 2 mV | 1.01 mV (0.70 to 1.01 over the corners) | sf | `write` | extracted core, CI |
+| Write-error sigma, 30 fixed-seed samples | at most 3 mV | 1.56 mV | tt | `mismatch` | extracted core, CI |
+| Full-scale write from reset | at most 40 us | 27.5 us (17.0 to 27.5) | ss | `write` | extracted core, CI |
+| Droop over 100 us at 70 C | at most 2 mV | 0.068 mV | ff | `droop` | extracted core, CI |
+| Change in VDD minus the output per change in VDD | at most -40 dB | -64.4 dB | ss | `supply` | extracted core, CI |
+| Supply current while writing, tt | at most 20 uA | 18.76 uA (14.28 analog, 4.47 sequencer) | tt | `write` | extracted core and routed sequencer on transistors, CI |
+| Buffer phase margin into 5 pF | at least 55 deg | 61.2 deg | ff | `buffer` | schematic, CI |
+| Hold-cell loop phase margin | at least 45 deg | 77.3 deg | sf | `hold` | extracted core, CI |
+| Bias settling after the supply ramp | at most 10 us | 1.70 us | ff, 1 us ramp | `startup` | schematic, loaded by the blocks, CI |
+| Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 5.19 uV, an estimate from .noise | tt | `noise` | extracted core, CI |
+| Model against transistors on write error | at most 1 mV | 0.139 mV | sf | `model` | model against extracted-core writes, CI (and `make model-report`) |
+| Droop over 1 ms at 70 C (stretch) | at most 5 mV | 0.683 mV | ff | `drift` | model, leakage from the extracted core, CI (and `make model-report`) |
+| Sequencer testbench failures | 0 | 0 of 1260 checks | | `logic` | RTL, CI |
+| Unknown sequencer outputs after reset | 0 | 0 | | `logic` | RTL in Icarus, CI |
+| Routing and DRC violations of the sequencer | 0 | 0 | | `flow` | OpenROAD flow, CI |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 18.62 ns | slow | `flow` | OpenSTA on the routed netlist, CI |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.101 ns | fast | `flow` | OpenSTA on the routed netlist, CI |
+| Routed sequencer against its RTL on transistors (own row) | 0 cycles | 0, over 64 to 83 cycles a corner | every corner | `write` | routed netlist on transistors, CI |
+| Error after a refresh that follows a 100 mV supply step (own row) | at most 2 mV | 0.904 mV (0.662 to 0.904) | ff | `refresh` | extracted core, CI |
+| RESET entered during that refresh (own row) | 0 | 0 | every corner | `refresh` | extracted core, CI |
+| Low trim after a supply fall, 30 samples (own row) | at most -40 dB | -46.4 dB | tt, sample 9 | `low_trim` | extracted core, CI |
 
 The drawn core's own configuration (`signoff/umatrim_core.toml`) passed DRC, LVS, extraction
 and its five rows on the core alone in the same run.
@@ -202,12 +287,16 @@ takes the sequencer from the flow's placed area:
 ```
 # made by doc/estimate_area.py: MOS gate area times 4.95 (the drawn core's ratio), MIM plates with 1 um margins, resistor bodies at 3 widths a pitch, the sequencer's die from the OpenROAD flow
 umatrim_core (drawn)             2489 um2
-buffer                           3899 um2
-comparator                       2620 um2
+buffer                           3902 um2
+comparator                       3486 um2
 bias                             1382 um2
-sequencer (flow's die)           5306 um2
-whole IP                        15696 um2 (about 125 um square)
+sequencer (flow's die)           5567 um2
+whole IP                        16827 um2 (about 130 um square)
 ```
+
+The hold mode added about 0.8 pF of MIM to the comparator (its 0.5 pF tail capacitor, the
+slow node's 0.25 pF and the wake kick's 35 fF), and the sequencer's die is that of the hold-mode
+flow, 74.6 um square.
 
 ![Core layout](umatrim_core_layout.png)
 

@@ -184,13 +184,19 @@ simulation with `signoff sim` at the corner named.
   between its clamp at VDD and its working level, within tens of ns, and pulls vout through
   the pair's gate capacitance (and the 10 kohm target node by 311 mV). The first refresh from
   the held value on transistors read -6 mV at the wake and +9.6 mV at the return to DONE at
-  tt. The tail now carries 1 pF (MIM) and a weak clamp (L = 20 um). Pulling pcas and tref
-  down at once still cut the cascodes before the fold current had died away and threw the
-  drains up, so both now fall through their own diodes, and tref is pulled down only once a
-  slow node has charged, about 1.8 us later. An early version of that node fired after
-  0.45 us and added its own 0.7 mV step. The kicks are 0.78 to 1.31 mV at the wake and 0.73
-  to 0.90 mV at the return over the corners (`cmp_kick`, schematic), and the wake at ss takes
-  1.45 us against 0.84 us before.
+  tt. The tail now carries a MIM capacitor and a weak clamp (L = 20 um), and tref falls
+  through its own diode and is pulled down only once a slow node has charged, about 1.8 us
+  later. An early version of that node fired after 0.45 us and added its own 0.7 mV step.
+- **The comparator's wake cost charge at every write.** With 1 pF on the tail, the pair stayed
+  off for most of a microsecond after the fold sources had come on, so the fold nodes carried
+  seven times their current and the later stages copied it, and without a pull-up on pcas the
+  drain clamps fed the fold nodes through the cascodes at the return to DONE. The CI run of
+  commit 47899e5 read 16.99 uA of analog current while writing at tt (14.28 uA before the hold
+  mode) and 20.17 uA in all, over the 20 uA limit. pcas is pulled to VDD again, which took the
+  return's extra charge from 44 to 3 pC, and the tail carries 0.5 pF, which took the wake's
+  from 35 to 20 pC (`cmp_kick` at tt with the supply charge integrated, schematic). The kicks
+  are then 2.0 mV at the wake (vout falls, toward the target) and 0.91 mV at the return, and
+  the comparator is valid 1.03 us after cmp_on rises at ss (`cmp_wake`).
 - **A weak clamp on the drains made the return kick worse** (1.33 against 0.85 mV at tt), so
   the drains keep their strong clamps.
 - **ngspice keeps seven digits in a measure,** so a vout move of microvolts read exactly zero.
