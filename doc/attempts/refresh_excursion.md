@@ -48,3 +48,15 @@ bias) with the extracted core, from `signoff sim signoff/umatrim.toml refresh --
 - Reading: the kick of the comparator's resolution during WAKE, through the pair's gate
   capacitance, is the next term to remove. Ways not yet tried: a slower output stage during
   WAKE, or holding the pair's drains until the tail has settled.
+
+## Attempt 5
+
+- Design: attempt 4 with pcas pulled to VDD again while off and 0.5 pF on the tail, because
+  with 1 pF the later stages ran at several times their current through each wake and the
+  current while writing read 20.17 uA at tt, over the specification's 20 uA (CI run of commit
+  47899e5).
+- Figure: 2.90 mV at ff, 2.23 mV at sf and 1.83 mV at ss (tt and fs had not finished when
+  this was written). The faster tail fall makes the wake's kick larger.
+- Reading: the tail capacitor trades this row against the current while writing, so the
+  wake needs another way to hold the tail, for example a tail that is precharged near its
+  working level rather than at VDD.
