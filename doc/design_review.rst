@@ -618,7 +618,7 @@ Found on the way
        pulled down only once a slow node has charged (about 1.8 us), when the fold current
        has died away. The comparator's one pbias stack is steered into a dump while off,
        so its drain no longer kicks pbias.
-     - ``refresh_excursion`` at every corner (still missed at ff, in ``signoff/pending``),
+     - ``refresh_excursion`` at every corner (still missed at ff and sf, in ``signoff/pending``),
        ``cmp_kick`` and ``cmp_wake`` in ``make sweeps``.
    * - H2
      - The slow turn-on cost charge at every write. With 1 pF on the tail the later stages
