@@ -112,7 +112,7 @@ of the ripple refresh timer see every clock edge.
 | Holding current at tt, in DONE with refresh_en high (own row, at most 10 uA) | 9.47 uA (9.09 analog, 0.38 sequencer) | `write`, extracted core and routed sequencer on transistors, CI run of commit 47899e5 |
 | Move of the held vout while vtarget steps 0.70 to 1.40 to 0.70 V (own row, at most 0.2 mV) | 0.015 mV (0.010 to 0.015 over the corners) | `target_kick`, ff, same CI run (before the hold mode: 23.2 mV at tt) |
 | Largest excursion of vout from the target during a refresh from the held value (own row, at most 2 mV) | 2.21 mV at ff, 2.08 at sf, 1.41 to 1.79 elsewhere with the 1 pF tail; 2.90 mV at ff with the 0.5 pF tail of the later commit: not met, in `signoff/pending` | `refresh`, same CI run, and `signoff sim ... refresh` on the later commit |
-| Comparator valid after cmp_on rises, 0.5 mV and 2 mV from the trip | 0.64 to 1.44 us (ss), with 1 pF on its tail | `cmp_wake`, schematic, commit ad428aa |
+| Comparator valid after cmp_on rises, 0.5 mV and 2 mV from the trip | 0.64 to 1.44 us (ss) with 1 pF on its tail (commit ad428aa); 1.03 us at ss and 0.76 us at sf with the 0.5 pF tail of commit 13434e7 | `cmp_wake`, schematic |
 
 The holding current at every corner, from the same CI run, is the write bench's analog current
 from 10 us after each write's done to a cycle ahead of the next request, with refresh_en high,
