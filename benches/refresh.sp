@@ -7,7 +7,8 @@ Umatrim refresh from the held value, then after a 100 mV supply step, without RE
 * SUPPLY
 * The write ends by 30 us and the timer's first refresh, from the held value, by 75 us. VDD
 * then steps by 100 mV toward the middle of 1.62 to 1.98 V, so vout moves with it, and the
-* second refresh, at least 40 us after the first, must bring it back to the target.
+* second refresh, at least 40 us after the first, must bring it back to the target. It was
+* read by 147 us at ss, and the record ends at 155 us.
 .param vstep = {vdd > 1.9 ? -0.1 : 0.1}
 Vsupply vdd 0 pwl(0 {vdd} 87u {vdd} 88u {vdd+vstep})
 
@@ -21,7 +22,7 @@ Rtarget target_source vtarget 10k
 
 .control
 save vdd vout vtarget write done error busy xip.comp seq_reset seq_coarse seq_up seq_down
-tran 20n 180u 0 50n
+tran 20n 155u 0 50n
 let comp = v(xip.comp)
 set wr_singlescale
 set wr_vecnames

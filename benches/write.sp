@@ -1,9 +1,11 @@
-Umatrim write pattern, each write from reset, read 5 us after done, refresh on
-* The refresh timer runs in DONE, as in service, so the holds between writes give the holding
-* current. Its 1.02 ms period is longer than the run, so no refresh comes.
+Umatrim write pattern, each from reset, read 5 us after done, refresh on at full scale
+* The host turns refresh on for the slot of the 1.40 V write, so its hold runs the clock and the
+* refresh timer as in service and gives the holding current. That write drives every phase-line
+* state, so the replay of the routed sequencer takes it first. The timer's 1.02 ms period is
+* longer than the run, so no refresh comes. The other holds stop the clock.
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/umatrim_seq.vvp"]
 .include benches/ip.inc
-Vrefresh_en refresh_en_source 0 {vdd}
+Vrefresh_en refresh_en_source 0 pwl(0 0 330u 0 330.001u {vdd} 377.8u {vdd} 377.801u 0)
 Rrefresh_en refresh_en_source refresh_en 1k
 
 * SUPPLY

@@ -530,9 +530,9 @@ a few flip-flops see the clock in DONE. The last column names the rows and runs 
      - Hold mode. The comparator is switched off by cmp_on, and the sequencer clocks
        three flip-flops, a clock gate and the first stage of a ripple refresh timer in
        DONE.
-     - ``hold_current`` (own row at tt, at most 10 uA), from the holds between the
-       pattern's writes with refresh_en high, and the routed sequencer's share replayed on
-       transistors. The write bench prints it at every corner.
+     - ``hold_current`` (own row at tt, at most 10 uA), from the hold after the pattern's
+       full-scale write, for which the host turns refresh_en on, and the routed sequencer's
+       share replayed on transistors. The write bench prints it at every corner.
    * - U4
      - A target step kicks the held vout through the comparator's input pair. On the
        first IP bench of this step (0.70 V held, vtarget 0.70 to 1.40 to 0.70 V) vout

@@ -32,7 +32,7 @@ def main():
             report(*flow_figures(FLOW, folder))
             return 0
         if args.bench == "replay":
-            record = load(Path(folder) / "write.txt", replay.COLUMNS)
+            record = load(Path(folder) / "write.txt", COLUMNS["write"])
             again = Path(folder) / f"replay_{args.max_step_ns:g}ns_trtol{args.trtol:g}"
             again.mkdir(exist_ok=True)
             report(*replay.replay_figures(record, corner_header(folder), replay.NETLIST, again,

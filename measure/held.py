@@ -85,14 +85,11 @@ def hold_deck(env, temperature, state):
     header.write_text(re.sub(r"(?m)^\.temp\s.*$", f".temp {temperature:g}", text))
     conditions = "\n".join(f".ic v({name})={value:.9g}" for name, value in state.items())
 
-    # The clock is stopped, as a host may in a hold, which makes the run several times shorter.
-    system, stopped = re.subn(r"(?m)^Vclk clk_source 0 .*$", "Vclk clk_source 0 0", ip(env.root))
-    if stopped != 1:
-        raise SimulationError("the IP's include file has no clock source Vclk")
+    # No write is asked for, so the host stops the clock 2.5 us after the reset.
     return f"""Umatrim charge written at {env.temp:g} C, held at {temperature:g} C
 .include {header}
 .include {env.netlist}
-{system}
+{ip(env.root)}
 * SUPPLY
 Vsupply vdd 0 {{vdd}}
 

@@ -32,6 +32,8 @@ MAX_STEP = 50e-9      # transient step ceiling, which bounds only the quiet stre
 HOLD_SETTLE = 1e-6    # the sequencer's holding current is taken this long after done
 HOLD_SPAN = 8e-6      # over at most this long
 HOLD_LEAST = 2e-6     # and at least this long
+PAUSE = 4             # a stop of the clock longer than this many periods is not replayed
+RESUME = 2            # periods replayed ahead of the first clock edge after such a stop
 TRTOL = 3             # truncation-error tolerance, which sets the step at every clock edge
 
 
@@ -146,27 +148,30 @@ def input_edges(record, name, rises):
 def windows(record, rises, hold=None):
     """The spans of the record that are replayed.
 
-    The replay costs about 5 s of CPU a clock cycle. It takes the writes that between them
+    The replay costs about 8 s of CPU a clock cycle. It takes the writes that between them
     drive every phase-line state that the RTL drives somewhere in the record: each time the
     write that adds the most states not yet taken, the shortest of those that add as many.
-    Each window holds LEAD cycles ahead of its write and TRAIL after it, and the first write's
-    window starts at power-on. Any other window begins with rst_n low for RESET cycles, because
-    the RTL's DONE and the reset's IDLE drive no phase line and both answer a request with RESET.
-    A hold span, where given, is replayed too, as the tail of the write ahead of it.
+    A hold span, where given, is replayed too, as the tail of the write ahead of it, and that
+    write is taken first. Each window holds LEAD cycles ahead of its write and TRAIL after it,
+    and the first write's window starts at power-on. Any other window begins with rst_n low
+    for RESET cycles, because the RTL's DONE and the reset's IDLE drive no phase line and both
+    answer a request with RESET. A stop of the clock inside a window is left out, and the
+    window goes on RESUME periods ahead of the next edge, or ahead of an input that moved
+    while the clock was stopped.
     """
     period = float(np.median(np.diff(rises)))
     busy = busy_intervals(record)
     found = [patterns(record, rises, start, stop) for start, stop in busy]
     wanted = set().union(*found)
     chosen, covered = [], set()
+    if hold is not None:
+        chosen.append(max(index for index, (start, _) in enumerate(busy) if start < hold[0]))
+        covered |= found[chosen[-1]]
     while missing := wanted - covered:
         pick = max(range(len(busy)), key=lambda index: (len(found[index] & missing),
                                                         busy[index][0] - busy[index][1], -index))
         chosen.append(pick)
         covered |= found[pick]
-
-    if hold is not None:
-        chosen.append(max(index for index, (start, _) in enumerate(busy) if start < hold[0]))
 
     spans = []
     for index in sorted(set(chosen)):
@@ -181,12 +186,29 @@ def windows(record, rises, hold=None):
             spans.append([first, end])
 
     # Windows start and stop an eighth of a period ahead of a rising edge, away from every clock
-    # edge and after the last cycle's sample.
+    # edge and after the last cycle's sample. Where the host stopped the clock inside a window,
+    # the stop is cut out: the netlist holds its state through it, and the replay goes on from
+    # just ahead of the request that restarted the clock.
+    asynchronous = sorted(when for name in INPUTS if name != "clk"
+                          for rising in (True, False)
+                          for when in crossings(record["time"], logic(record, f"seq_{name}"), 0.5, rising=rising))
     result, replayed = [], 0.0
     for first, end in spans:
         start = float(record["time"][0]) if first == 0 else rises[first] - period / 8
+        reset = first > 0
+        for index in range(first, end):
+            if rises[index + 1] - rises[index] <= PAUSE * period:
+                continue
+            stop = rises[index] + period - period / 8
+            moved = [when for when in asynchronous if stop < when < rises[index + 1]]
+            resume = min([rises[index + 1] - RESUME * period, *(when - period / 8 for when in moved)])
+            if resume < stop + period:
+                continue
+            result.append(Window(first, index + 1, start, stop, start - replayed, reset))
+            replayed += stop - start
+            first, start, reset = index + 1, resume, False
         stop = rises[end] - period / 8
-        result.append(Window(first, end, start, stop, start - replayed, first > 0))
+        result.append(Window(first, end, start, stop, start - replayed, reset))
         replayed += stop - start
     return result
 
@@ -409,14 +431,8 @@ def replay_figures(record, header, netlist, folder, max_step=MAX_STEP, trtol=TRT
     """Lines for the log and the figures sequencer_current_ua, sequencer_hold_ua and
     gate_mismatches. The hold figure needs a hold span in the record (hold_span)."""
     rises = clock_edges(record)
-    spans = windows(record, rises)
-
-    # The hold is taken after a write that is replayed anyway, so it only lengthens a window.
-    replayed = [index for index, (start, stop) in enumerate(busy_intervals(record))
-                if any(window.start <= start and stop <= window.stop for window in spans)]
-    hold = hold_span(record, rises, replayed)
-    if hold is not None:
-        spans = windows(record, rises, hold)
+    hold = hold_span(record, rises)
+    spans = windows(record, rises, hold)
     path = deck(record, rises, spans, header, netlist, folder, max_step, trtol)
     replay = simulate(path, supply(record))
     count, cycles, when = mismatches(record, replay, rises, spans)

@@ -262,6 +262,25 @@ def test_windows_take_the_hold_after_its_write():
     assert without[-1].stop < hold[0]
 
 
+def test_a_stopped_clock_is_cut_out_of_a_window():
+    record = held_record(gap=80)
+    cycle = np.floor((record["time"] - 0.5e-9) / PERIOD)
+    record["seq_clk"][(cycle >= 20) & (cycle < 91)] = 0.0
+    rises = replay.clock_edges(record)
+    hold = replay.hold_span(record, rises)
+    spans = replay.windows(record, rises, hold)
+    before, after = spans[-2], spans[-1]
+    last = rises[rises < 20 * PERIOD][-1]
+    assert before.stop == pytest.approx(last + PERIOD * 7 / 8)
+    assert not after.reset
+    assert after.start == pytest.approx(rises[after.first] - replay.RESUME * PERIOD)
+    assert after.start - after.offset == pytest.approx(before.stop - before.offset)
+    write = replay.crossings(record["time"], replay.logic(record, "seq_write"), 0.5, rising=True)[-1]
+    assert after.start < write < rises[after.first]
+    edges, _ = replay.stimulus(record, "write", rises, spans)
+    assert edges[-2] == (pytest.approx(write - after.offset), 1.0)
+
+
 def test_record_without_busy_fails():
     record = record_of([IDLE] * 30)
     with pytest.raises(RecordError):

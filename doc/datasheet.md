@@ -148,8 +148,10 @@ reads within 0.002 mV of the written value at tt, so the state carries the writt
 These are stretch figures against 0.2 mV/K (the CI run of commit 47899e5, whole IP, extracted
 core). A held value therefore moves by 2 mV for about a degree of temperature change, and at
 a steady 70 C fg's leakage moves it by 0.53 to 0.68 mV in 1 ms (`drift`, model, same run), so
-it stays within 2 mV of the written value for about 3 ms without refresh at 70 C. The leakage
-at 27 C was not run. Refresh is therefore part of normal service: with refresh_en high the
+it stays within 2 mV of the written value for about 3 ms without refresh at 70 C. At 27 C the
+leakage moves it by 0.016 to 0.022 mV in 1 ms (`signoff sim signoff/umatrim.toml drift --corner
+tt,ss,ff,sf,fs --at temp=27`, model), so at a steady 27 C it stays within 2 mV for about 90 ms,
+and a change of temperature moves it sooner. Refresh is therefore part of normal service: with refresh_en high the
 timer rewrites the value every 1.02 ms. A refresh writes vout back to vtarget as it then is,
 which gives up the VDD tracking of the held charge (see the ports), so a host that wants both
 gives a VDD-referenced target.

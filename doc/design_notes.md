@@ -285,6 +285,23 @@ simulation with `signoff sim` at the corner named.
   voltage at the end, and starts three holds from that state with `uic`, at the writing
   temperature and 10 K either side. The hold at the writing temperature reads 0.002 mV from
   the written value at tt, so the state carries the written charge.
+- **The spec check took 65 minutes on 8 cores.** Every system bench ran a free-running clock
+  source, and each of its edges is a breakpoint after which ngspice restarts the step at a
+  tenth of the one before. A cycle cost about 40 time points, also through holds in which
+  nothing else moved: a one-write deck at tt took 112 s for 40 us, and still 87 s with the
+  clock multiplied to 0 from 25 us on, because the source's breakpoints stayed. A clock
+  without breakpoints (tanh of a sine) ran in half the time but stepped over its edges in
+  50 ns steps and moved done by two cycles. The host in the benches now makes the clock in
+  event logic and stops it in IDLE and DONE unless refresh_en is high, as the IP allows. The
+  droop bench at tt went from about 680 s to 199 s with the same droop (0.0597 mV).
+- **The sequencer's RTL stayed unknown without a clock in reset.** With the clock stopped
+  from the start, the first write ended in error at its first edge. The RTL's asynchronous
+  reset sees no negative edge of rst_n when it starts low, so its state stayed unknown until
+  a clock edge in reset. The host runs the clock through reset, as a host at power-up does.
+- **The replay covered the stopped clock.** A window that starts six cycles ahead of a
+  write reached back into the previous write's tail, across the stop, and the replay at tt
+  grew from 25.5 to 51.7 us. A stop of the clock inside a window is now cut out, and the
+  replay goes on two periods ahead of the request that restarted the clock.
 - **The refresh excursion read 302 mV.** Measured against the target node, it took in the
   kick of cmp_on's edges on that node through its 10 kohm source. The target is read a
   microsecond ahead of the refresh.
