@@ -520,7 +520,8 @@ a few flip-flops see the clock in DONE. The last column names the rows and runs 
      - The nulling replica pfet xnullr is 1.6 um wide instead of 0.6 um. In the narrow
        bins its threshold left xdrive's at sf, and Rz times gm of xdrive reached 12.4.
        It now stays within 7.4 to 9.8, and a fF costs 0.12 to 0.15 degrees.
-     - ``buffer_pm_crossed`` (own row, at least 55 degrees, schematic): 66.8 degrees.
+     - ``buffer_pm_crossed`` (own row, at least 55 degrees, schematic): 66.5 degrees in
+       the CI run of commit 75db6ed.
        ``buffer`` gained a point at 0.5 V, and every locked corner has 62.0 degrees or
        more.
    * - U3
@@ -532,7 +533,8 @@ a few flip-flops see the clock in DONE. The last column names the rows and runs 
        DONE.
      - ``hold_current`` (own row at tt, at most 10 uA), from the hold after the pattern's
        full-scale write, for which the host turns refresh_en on, and the routed sequencer's
-       share replayed on transistors. The write bench prints it at every corner.
+       share replayed on transistors: 9.35 uA in the CI run of commit 75db6ed. The write
+       bench prints it at every corner.
    * - U4
      - A target step kicks the held vout through the comparator's input pair. On the
        first IP bench of this step (0.70 V held, vtarget 0.70 to 1.40 to 0.70 V) vout
@@ -540,7 +542,8 @@ a few flip-flops see the clock in DONE. The last column names the rows and runs 
      - medium
      - While the comparator is off, the pair's tail and drains are clamped to VDD, so a
        target step meets fixed nodes only. No switch is placed in series with vout.
-     - ``target_kick`` (own row, at most 0.2 mV, every corner): 0.012 mV at tt.
+     - ``target_kick`` (own row, at most 0.2 mV, every corner): 0.021 mV at tt and
+       0.026 mV at ff in the CI run of commit 75db6ed.
    * - U5
      - The refresh of normal service ran only in RTL. Each refresh at tt pulled vout
        1.17 to 1.19 mV below the target for 2.75 us.
@@ -548,7 +551,8 @@ a few flip-flops see the clock in DONE. The last column names the rows and runs 
      - The refresh bench on transistors now starts with a refresh from the held value,
        ahead of its supply step.
      - ``refresh_excursion`` (own row, at most 2 mV, every corner), judged against the
-       target that the refresh ends on.
+       target that the refresh ends on: missed, 1.81 to 2.89 mV in the CI run of commit
+       75db6ed (H1).
 
 Review of the hold-mode plan
 ----------------------------
@@ -618,8 +622,9 @@ Found on the way
        pulled down only once a slow node has charged (about 1.8 us), when the fold current
        has died away. The comparator's one pbias stack is steered into a dump while off,
        so its drain no longer kicks pbias.
-     - ``refresh_excursion`` at every corner (still missed at ff and sf, in ``signoff/pending``),
-       ``cmp_kick`` and ``cmp_wake`` in ``make sweeps``.
+     - ``refresh_excursion`` at every corner (missed at ff, fs, tt and sf in the CI run of
+       commit 75db6ed, 1.81 to 2.89 mV, in ``signoff/pending``), ``cmp_kick`` and
+       ``cmp_wake`` in ``make sweeps``.
    * - H2
      - The slow turn-on cost charge at every write. With 1 pF on the tail the later stages
        ran at several times their current during each wake, and the drain clamps fed the
@@ -628,4 +633,4 @@ Found on the way
      - high
      - pcas is pulled to VDD while off, and the tail carries 0.5 pF. The wake's extra
        charge fell from 35 to 20 pC and the return's from 44 to 3 pC in ``cmp_kick``.
-     - ``write_current`` at tt.
+     - ``write_current`` at tt: 18.98 uA in the CI run of commit 75db6ed.

@@ -44,17 +44,16 @@ Every row of the specification, the project's own rows and the source and run of
 are in the datasheet, `doc/datasheet.md`, with the supply current split by block, the write
 error split into its terms per corner, the model's histograms and drift records, and the area.
 
-The last green CI runs (`.ci/run` on fresh clones of commits 7aa6384 and 21c0f48) were of the
-design before the hold mode. The CI run of commit 47899e5, the first with the hold mode, ended
-the spec check of `signoff/umatrim.toml` in SIGNOFF FAIL: the comparator's slow turn-on raised
-the current while writing to 20.17 uA at tt against the specification's 20 uA. The comparator
-was changed after it (datasheet, section Performance) and has not been through a whole CI run.
+The last CI run, `.ci/run` on a fresh clone of commit 75db6ed with the hold mode, was green.
+The spec check of `signoff/umatrim.toml` ended in SIGNOFF OPEN: 24 of 25 items passed, and the
+refresh excursion (2.89 mV at ff against 2 mV) stands in `signoff/pending` with five recorded
+attempts. Its four planted faults failed their targets, and the drawn core's configuration
+ended in SIGNOFF PASS.
 
 ![Write pattern at tt](doc/write_tt.png)
 
-The plot is drawn by `doc/plot_write.py` from the tt record of the CI run of commit aa7cea4,
-whose write bench is that of the last run, and the layout picture by `make layout-png`
-(`layout/plot_layout.py`) from the GDS.
+The plot is drawn by `doc/plot_write.py` from the tt record of that CI run, and the layout
+picture by `make layout-png` (`layout/plot_layout.py`) from the GDS.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -109,13 +108,36 @@ the flow, and runs
 
 ## CI time
 
-The CI run of commit 47899e5 on 8 cores spent 3928 s (65 minutes) in the spec check of
-`signoff/umatrim.toml` alone, against 1181 s for commit 21c0f48, with every core busy most of
-that time, so well over the 200 CPU-minutes that a 2-core machine can take within CI's limit.
-The write bench's pattern took 16 to 20 CPU-minutes a corner on transistors, against about 5
-before, and its replay of the routed sequencer 774 to 889 s of CPU a corner for 100 to 106
-cycles. The new benches add little of it (target_kick about 2 CPU-minutes a corner, held_tc
-about 1.5, refresh 6). Where the write bench's extra time comes from was not found: a 60 us
-deck of one write took the same time with refresh_en high and low. This must be cut before
-the next landing. `doc/results/times.txt` holds one timed run of each row bench at tt from
-the first cut, on the schematic, and has not been redone.
+`.ci/run` on a fresh clone of commit 75db6ed took 3535 s (59 minutes) on 8 cores, of which
+`make test` took 3304 s. The spec check of `signoff/umatrim.toml` took 2478 s, its four planted
+faults 780 s, and the drawn core's configuration under a minute. A `make crossed` run, a
+`make demo` on another clone at the lowest priority, and two comparator sweeps during the
+faults shared the machine for part of it.
+Summed over the run folders, the spec check spent 325 CPU-minutes and the faults 39:
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| write (pattern 9.7 to 11.0 a corner, replay of the routed sequencer 15.4 to 19.9) | 5 | 143 |
+| low_trim | 30 | 35 |
+| mismatch | 30 | 34 |
+| refresh | 5 | 33 |
+| model | 5 | 21 |
+| supply | 5 | 15 |
+| droop | 5 | 14 |
+| startup | 10 | 12 |
+| held_tc | 5 | 10 |
+| target_kick | 5 | 6 |
+| the rest | 19 | 3 |
+
+The CI run of commit 47899e5 spent 3928 s in the same spec check, about 512 CPU-minutes. The
+benches' host now stops the clock in IDLE and DONE unless refresh_en is high, which took
+droop from about 680 s a corner to 164 s and removed most of the holds' cost (design notes,
+section System benches). The run is still over the 30 minutes on 8 cores that the project
+aims at, and over the 200 CPU-minutes that a 2-core machine can take within CI's limit. What
+is left is mostly the clocked time of the writes, at about 40 time points a clock cycle, and
+the replay of the routed sequencer, at about 8 s of CPU a cycle over 104 to 151 cycles a
+corner. The CPU-minutes in earlier versions of this section do not compare with these: on
+this machine and under load, the write bench of commit 21c0f48 (before the hold mode) took
+1531 s at tt, against the 13 minutes given for it then.
+`doc/results/times.txt` holds one timed run of each row bench at tt from the first cut, on
+the schematic, and has not been redone.

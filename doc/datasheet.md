@@ -109,22 +109,24 @@ of the ripple refresh timer see every clock edge.
 
 | Quantity | Figure | Bench and source |
 |---|---|---|
-| Holding current at tt, in DONE with refresh_en high (own row, at most 10 uA) | 9.47 uA (9.09 analog, 0.38 sequencer) | `write`, extracted core and routed sequencer on transistors, CI run of commit 47899e5 |
-| Move of the held vout while vtarget steps 0.70 to 1.40 to 0.70 V (own row, at most 0.2 mV) | 0.015 mV (0.010 to 0.015 over the corners) | `target_kick`, ff, same CI run (before the hold mode: 23.2 mV at tt) |
-| Largest excursion of vout from the target during a refresh from the held value (own row, at most 2 mV) | 2.21 mV at ff, 2.08 at sf, 1.41 to 1.79 elsewhere with the 1 pF tail; 2.90 mV at ff with the 0.5 pF tail of the later commit: not met, in `signoff/pending` | `refresh`, same CI run, and `signoff sim ... refresh` on the later commit |
-| Comparator valid after cmp_on rises, 0.5 mV and 2 mV from the trip | 0.64 to 1.44 us (ss) with 1 pF on its tail (commit ad428aa); 1.03 us at ss and 0.76 us at sf with the 0.5 pF tail of commit 13434e7 | `cmp_wake`, schematic |
+| Holding current at tt, in DONE with refresh_en high (own row, at most 10 uA) | 9.35 uA (8.97 analog, 0.38 sequencer) | `write`, extracted core and routed sequencer on transistors, CI run of commit 75db6ed |
+| Move of the held vout while vtarget steps 0.70 to 1.40 to 0.70 V (own row, at most 0.2 mV) | 0.026 mV at ff (0.018 to 0.026 over the corners) | `target_kick`, extracted core, same CI run (before the hold mode: 23.2 mV at tt) |
+| Largest excursion of vout from the target during a refresh from the held value (own row, at most 2 mV) | 2.89 mV at ff, 2.38 at fs, 2.31 at tt, 2.19 at sf, 1.81 at ss: not met, in `signoff/pending` | `refresh`, extracted core, same CI run |
+| Comparator valid after cmp_on rises, 0.5 mV and 2 mV from the trip | 1.03 us at ss (0.41 to 1.03 over the corners) | `cmp_wake`, schematic, `doc/results/cmp_wake.txt` |
 
 The holding current at every corner, from the same CI run, is the write bench's analog current
-from 10 us after each write's done to a cycle ahead of the next request, with refresh_en high,
-plus the routed sequencer's current on transistors from 1 us after done over 8 us:
+over the hold after the full-scale write, from 10 us after its done to a cycle ahead of the
+next request, plus the routed sequencer's current on transistors from 1 us after done over
+8 us. The host in the write bench turns refresh_en on for that write's slot alone and stops
+the clock in the other holds.
 
 | Corner | Analog | Sequencer | Holding current |
 |---|---|---|---|
-| tt | 9.09 uA | 0.38 uA | 9.47 uA |
-| ss | 7.75 uA | 0.74 uA | 8.48 uA |
-| ff | 11.36 uA | 0.51 uA | 11.87 uA |
-| sf | 8.16 uA | 0.33 uA | 8.48 uA |
-| fs | 10.48 uA | 0.45 uA | 10.93 uA |
+| tt | 8.97 uA | 0.38 uA | 9.35 uA |
+| ss | 7.84 uA | 0.74 uA | 8.58 uA |
+| ff | 11.01 uA | 0.51 uA | 11.52 uA |
+| sf | 8.22 uA | 0.33 uA | 8.55 uA |
+| fs | 10.10 uA | 0.45 uA | 10.55 uA |
 
 The comparator's own current 10 us after cmp_on falls was 0.11 to 0.41 uA over the corners
 (`comparator` bench, schematic, commit ad428aa), and it keeps falling after that. A refresh every 1.02 ms adds its own charge on top of the holding current.
@@ -145,7 +147,7 @@ reads within 0.002 mV of the written value at tt, so the state carries the writt
 | sf | 0 C | +2.04 mV/K |
 | fs | 70 C | +1.99 mV/K |
 
-These are stretch figures against 0.2 mV/K (the CI run of commit 47899e5, whole IP, extracted
+These are stretch figures against 0.2 mV/K (the CI run of commit 75db6ed, whole IP, extracted
 core). A held value therefore moves by 2 mV for about a degree of temperature change, and at
 a steady 70 C fg's leakage moves it by 0.53 to 0.68 mV in 1 ms (`drift`, model, same run), so
 it stays within 2 mV of the written value for about 3 ms without refresh at 70 C. At 27 C the
@@ -158,54 +160,45 @@ gives a VDD-referenced target.
 
 ## Performance
 
-The table below is from the CI runs of the design before the hold mode. The CI run of commit
-47899e5 (`.ci/run` on a fresh clone, the hold mode with a 1 pF tail on the comparator, extracted
-core, every other block schematic) ended `signoff/umatrim.toml`'s spec check in SIGNOFF FAIL:
-23 of 25 items passed, and the current while writing read 20.17 uA at tt (16.99 analog, 3.18
-sequencer) against at most 20 uA, with refresh_excursion the other miss. Its other figures were
-0 failed writes at every corner, write error 1.18 mV (sf), write-error sigma 1.35 mV (30
-samples), full-scale write 27.8 us (ss), droop 0.068 mV (ff, 70 C), supply tracking -64.3 dB
-(ss), buffer margin 61.7 degrees (ff) and 66.4 degrees at sf, 1.98 V, 70 C, hold margin 78.3
-degrees, bias settling 1.19 us (sf), model agreement 0.227 mV (sf), low trim -46.9 dB, 0 gate
-mismatches, and the logic and flow rows met (setup slack 18.78 ns, hold slack 0.030 ns). The
-comparator of the commit after it has 0.5 pF on its tail and pcas pulled to VDD while off,
-which cut the extra charge of each wake from 35 to 20 pC and of each return from 44 to 3 pC
-(`cmp_kick`, schematic). A two-write deck at tt read 15.68 uA of analog current while busy with
-it, against 16.40 uA with the 1 pF comparator and 13.95 uA with the comparator always on,
-which puts the pattern's current while writing near 19.4 uA. That design has not been through
-a whole CI run.
-
-The figures come from `.ci/run` on a fresh clone of commit 7aa6384, which ran `signoff run`
+The figures come from `.ci/run` on a fresh clone of commit 75db6ed, which ran `signoff run`
 on `signoff/umatrim.toml` at the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high R and C), ff
 (1.98 V, 70 C, low R and C), sf (1.62 V, 0 C) and fs (1.98 V, 70 C), and on
-`signoff/umatrim_core.toml`. Both ended in SIGNOFF PASS, and the run of commit 21c0f48 gave
-the same figures. "Extracted core" means the core's extracted netlist (capacitance only) with the bias, comparator, buffer and kit gates as
-schematics with estimated wire loads.
+`signoff/umatrim_core.toml`. The spec check of `signoff/umatrim.toml` ended in SIGNOFF OPEN:
+24 of 25 items passed, and the refresh excursion, the one miss, is listed in `signoff/pending`.
+"Extracted core" means the core's extracted netlist (capacitance only) with the bias,
+comparator, buffer and kit gates as schematics with estimated wire loads. The write error and
+the current while writing moved little from the design before the hold mode (1.01 mV at sf and
+18.76 uA at tt in the CI run of commit 7aa6384).
 
 | Row | Limit | Figure | Worst corner | Bench | Source and run |
 |---|---|---|---|---|---|
 | Pattern writes that fail (9 writes, 0.70 to 1.40 V and back) | 0 | 0 | every corner | `write` | extracted core, CI |
-| Systematic write error over 0.7 to 1.4 V | at most 2 mV | 1.01 mV (0.70 to 1.01 over the corners) | sf | `write` | extracted core, CI |
-| Write-error sigma, 30 fixed-seed samples | at most 3 mV | 1.56 mV | tt | `mismatch` | extracted core, CI |
-| Full-scale write from reset | at most 40 us | 27.5 us (17.0 to 27.5) | ss | `write` | extracted core, CI |
+| Systematic write error over 0.7 to 1.4 V | at most 2 mV | 1.09 mV (0.75 to 1.09 over the corners) | sf | `write` | extracted core, CI |
+| Write-error sigma, 30 fixed-seed samples | at most 3 mV | 1.35 mV | tt | `mismatch` | extracted core, CI |
+| Full-scale write from reset | at most 40 us | 28.0 us (16.5 to 28.0) | ss | `write` | extracted core, CI |
 | Droop over 100 us at 70 C | at most 2 mV | 0.068 mV | ff | `droop` | extracted core, CI |
-| Change in VDD minus the output per change in VDD | at most -40 dB | -64.4 dB | ss | `supply` | extracted core, CI |
-| Supply current while writing, tt | at most 20 uA | 18.76 uA (14.28 analog, 4.47 sequencer) | tt | `write` | extracted core and routed sequencer on transistors, CI |
-| Buffer phase margin into 5 pF | at least 55 deg | 61.2 deg | ff | `buffer` | schematic, CI |
-| Hold-cell loop phase margin | at least 45 deg | 77.3 deg | sf | `hold` | extracted core, CI |
-| Bias settling after the supply ramp | at most 10 us | 1.70 us | ff, 1 us ramp | `startup` | schematic, loaded by the blocks, CI |
-| Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 5.19 uV, an estimate from .noise | tt | `noise` | extracted core, CI |
-| Model against transistors on write error | at most 1 mV | 0.139 mV | sf | `model` | model against extracted-core writes, CI (and `make model-report`) |
+| Change in VDD minus the output per change in VDD | at most -40 dB | -64.3 dB | ss | `supply` | extracted core, CI |
+| Supply current while writing, tt | at most 20 uA | 18.98 uA (15.89 analog, 3.09 sequencer) | tt | `write` | extracted core and routed sequencer on transistors, CI |
+| Buffer phase margin into 5 pF | at least 55 deg | 61.8 deg | ff | `buffer` | schematic, CI |
+| Hold-cell loop phase margin | at least 45 deg | 78.3 deg | fs | `hold` | extracted core, CI |
+| Bias settling after the supply ramp | at most 10 us | 1.19 us | sf, 1 us ramp | `startup` | schematic, loaded by the blocks, CI |
+| Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 5.20 uV, an estimate from .noise | tt | `noise` | extracted core, CI |
+| Model against transistors on write error | at most 1 mV | 0.218 mV | sf | `model` | model against extracted-core writes, CI (and `make model-report`) |
 | Droop over 1 ms at 70 C (stretch) | at most 5 mV | 0.683 mV | ff | `drift` | model, leakage from the extracted core, CI (and `make model-report`) |
-| Sequencer testbench failures | 0 | 0 of 1260 checks | | `logic` | RTL, CI |
+| Sequencer testbench failures | 0 | 0 of 1606 checks | | `logic` | RTL, CI |
 | Unknown sequencer outputs after reset | 0 | 0 | | `logic` | RTL in Icarus, CI |
 | Routing and DRC violations of the sequencer | 0 | 0 | | `flow` | OpenROAD flow, CI |
-| Worst setup slack, slow and fast, 5% derate | at least 0 | 18.62 ns | slow | `flow` | OpenSTA on the routed netlist, CI |
-| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.101 ns | fast | `flow` | OpenSTA on the routed netlist, CI |
-| Routed sequencer against its RTL on transistors (own row) | 0 cycles | 0, over 64 to 83 cycles a corner | every corner | `write` | routed netlist on transistors, CI |
-| Error after a refresh that follows a 100 mV supply step (own row) | at most 2 mV | 0.904 mV (0.662 to 0.904) | ff | `refresh` | extracted core, CI |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 18.78 ns | slow | `flow` | OpenSTA on the routed netlist, CI |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.030 ns | fast | `flow` | OpenSTA on the routed netlist, CI |
+| Routed sequencer against its RTL on transistors (own row) | 0 cycles | 0, over 104 to 151 cycles a corner | every corner | `write` | routed netlist on transistors, CI |
+| Error after a refresh that follows a 100 mV supply step (own row) | at most 2 mV | 0.938 mV (0.658 to 0.938) | ff | `refresh` | extracted core, CI |
 | RESET entered during that refresh (own row) | 0 | 0 | every corner | `refresh` | extracted core, CI |
-| Low trim after a supply fall, 30 samples (own row) | at most -40 dB | -46.4 dB | tt, sample 9 | `low_trim` | extracted core, CI |
+| Low trim after a supply fall, 30 samples (own row) | at most -40 dB | -46.9 dB | tt, sample 9 | `low_trim` | extracted core, CI |
+| Holding current in DONE with refresh on (own row) | at most 10 uA | 9.35 uA | tt | `write` | extracted core and routed sequencer on transistors, CI |
+| Move of the held vout during target steps (own row) | at most 0.2 mV | 0.026 mV | ff | `target_kick` | extracted core, CI |
+| Excursion of vout during a refresh from the held value (own row) | at most 2 mV | 2.89 mV, not met | ff | `refresh` | extracted core, CI |
+| Buffer phase margin at sf, 1.98 V, 70 C (own row) | at least 55 deg | 66.5 deg | sf | `buffer` | schematic, CI |
+| Held value's temperature coefficient (own stretch row) | at most 0.2 mV/K | 2.04 mV/K, not met | sf | `held_tc` | extracted core, CI |
 
 The drawn core's own configuration (`signoff/umatrim_core.toml`) passed DRC, LVS, extraction
 and its five rows on the core alone in the same run.
@@ -223,21 +216,23 @@ core_hold buffer --corner tt`, commit f34e83b).
 | Hold cell, replica and write source | 2.07 uA | core_hold, extracted core |
 | Comparator | 5.29 uA (the larger of its two held states) | comparator bench, schematic |
 | Buffer | 5.41 uA | buffer bench, schematic |
-| Analog devices while writing | 14.28 uA | write bench at tt, CI |
-| Routed sequencer while busy | 4.47 uA | replay in the write bench at tt, CI |
-| Sum | 18.76 uA, against at most 20 uA | extracted core and routed sequencer on transistors, CI |
+| Analog devices while writing | 15.89 uA | write bench at tt, CI |
+| Routed sequencer while busy | 3.09 uA | replay in the write bench at tt, CI |
+| Sum | 18.98 uA, against at most 20 uA | extracted core and routed sequencer on transistors, CI |
 
 At the other corners, where the specification holds no current, the same run (extracted core
-and routed sequencer on transistors) read 17.1 uA at sf and 17.2 uA at ss, 21.1 uA at fs and
-23.1 uA at ff (1.98 V, 70 C), with the sequencer's share from 3.77 to 5.53 uA. The sequencer's 35 flip-flops are clocked throughout a write,
-the refresh timer's 12 among them.
+and routed sequencer on transistors) read 15.7 uA at ss and 16.5 uA at sf, 22.2 uA at fs and
+24.1 uA at ff (1.98 V, 70 C), with the sequencer's share from 2.65 to 3.82 uA. The block
+split above is from before the hold mode, when the comparator ran between writes too. The
+analog current while writing is now 1.61 uA above the 14.28 uA of that design at tt, and the
+comparator now wakes at the start of every write, which costs charge (`cmp_kick`).
 
 As a cross-check, `make power` replays the tt record's inputs on the routed netlist in Icarus
 and reads OpenSTA's power report with the typical Liberty over the busy intervals, a
 gate-level figure from the routed netlist and its SPEF rather than a transistor one. It gives
 12.2 uW, or 6.80 uA at 1.80 V (`doc/results/power.txt`, record of the CI run of commit aa7cea4,
-whose write bench is the same). That is about 1.5 times the current that the transistors draw
-in the replay, and the row is judged on the transistor figure.
+before the hold mode, and not rerun since). That is about 1.5 times the current that the
+transistors drew in that run's replay, and the row is judged on the transistor figure.
 
 ## Write error as measured
 

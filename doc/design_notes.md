@@ -201,6 +201,13 @@ simulation with `signoff sim` at the corner named.
   the drains keep their strong clamps.
 - **ngspice keeps seven digits in a measure,** so a vout move of microvolts read exactly zero.
   `cmp_kick` takes vout relative to its starting level.
+- **The comparator bench did not finish at ss_rc_low.** `make crossed` stopped it after 30
+  minutes, still in gmin stepping. Every point of its 2001-point DC sweep across the trip
+  needed gmin stepping at the ss crossings (4006 such notes in the ss_cold_high log, which did
+  finish), and the comparator before its power-down finished the same bench at ss_rc_low.
+  While the comparator is on, the dump stack hangs on an off switch and its nodes are held
+  only by leakage, which is the likely cause; that was not tried. It is not fixed yet, and
+  the time-out stands in `doc/results/crossed.txt`.
 
 ## Sequencer
 
@@ -293,7 +300,8 @@ simulation with `signoff sim` at the corner named.
   without breakpoints (tanh of a sine) ran in half the time but stepped over its edges in
   50 ns steps and moved done by two cycles. The host in the benches now makes the clock in
   event logic and stops it in IDLE and DONE unless refresh_en is high, as the IP allows. The
-  droop bench at tt went from about 680 s to 199 s with the same droop (0.0597 mV).
+  droop bench at tt and 70 C took 682 s in the CI run of commit 47899e5 and 199 s in one
+  `signoff sim` run with the host, with the same droop (0.0600 and 0.0597 mV).
 - **The sequencer's RTL stayed unknown without a clock in reset.** With the clock stopped
   from the start, the first write ended in error at its first edge. The RTL's asynchronous
   reset sees no negative edge of rst_n when it starts low, so its state stayed unknown until

@@ -56,7 +56,9 @@ bias) with the extracted core, from `signoff sim signoff/umatrim.toml refresh --
   current while writing read 20.17 uA at tt, over the specification's 20 uA (CI run of commit
   47899e5).
 - Figure: 2.90 mV at ff, 2.23 mV at sf and 1.83 mV at ss (tt and fs had not finished when
-  this was written). The faster tail fall makes the wake's kick larger.
+  this was written). The faster tail fall makes the wake's kick larger. The CI run of commit
+  75db6ed, with the benches' clock stopped in holds, read 2.89 mV at ff, 2.38 at fs, 2.31 at
+  tt, 2.19 at sf and 1.81 at ss.
 - Reading: the tail capacitor trades this row against the current while writing, so the
   wake needs another way to hold the tail, for example a tail that is precharged near its
   working level rather than at VDD.
