@@ -190,8 +190,7 @@ def windows(record, rises, hold=None):
     # the stop is cut out: the netlist holds its state through it, and the replay goes on from
     # just ahead of the request that restarted the clock.
     asynchronous = sorted(when for name in INPUTS if name != "clk"
-                          for rising in (True, False)
-                          for when in crossings(record["time"], logic(record, f"seq_{name}"), 0.5, rising=rising))
+                          for when, _ in input_edges(record, name, rises))
     result, replayed = [], 0.0
     for first, end in spans:
         start = float(record["time"][0]) if first == 0 else rises[first] - period / 8
