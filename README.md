@@ -45,10 +45,10 @@ are in the datasheet, `doc/datasheet.md`, with the supply current split by block
 error split into its terms per corner, the model's histograms and drift records, and the area.
 
 The last CI run, `.ci/run` on a fresh clone of commit 75db6ed with the hold mode, was green.
-The spec check of `signoff/umatrim.toml` ended in SIGNOFF OPEN: 24 of 25 items passed, and the
-refresh excursion (2.89 mV at ff against 2 mV) stands in `signoff/pending` with five recorded
-attempts. Its four planted faults failed their targets, and the drawn core's configuration
-ended in SIGNOFF PASS.
+The spec check of `signoff/umatrim.toml` (extracted core, the other blocks schematic) ended in
+SIGNOFF OPEN: 24 of 25 items passed, and the refresh excursion (2.89 mV at ff against 2 mV)
+stands in `signoff/pending` with five recorded attempts. Its four planted faults failed their
+targets, and the drawn core's configuration ended in SIGNOFF PASS.
 
 ![Write pattern at tt](doc/write_tt.png)
 

@@ -224,8 +224,9 @@ At the other corners, where the specification holds no current, the same run (ex
 and routed sequencer on transistors) read 15.7 uA at ss and 16.5 uA at sf, 22.2 uA at fs and
 24.1 uA at ff (1.98 V, 70 C), with the sequencer's share from 2.65 to 3.82 uA. The block
 split above is from before the hold mode, when the comparator ran between writes too. The
-analog current while writing is now 1.61 uA above the 14.28 uA of that design at tt, and the
-comparator now wakes at the start of every write, which costs charge (`cmp_kick`).
+analog current while writing is now 1.61 uA above the 14.28 uA of the CI run of commit
+7aa6384 at tt (extracted core), and the comparator now wakes at the start of every write,
+which costs charge (`cmp_kick`).
 
 As a cross-check, `make power` replays the tt record's inputs on the routed netlist in Icarus
 and reads OpenSTA's power report with the typical Liberty over the busy intervals, a

@@ -310,6 +310,13 @@ simulation with `signoff sim` at the corner named.
   write reached back into the previous write's tail, across the stop, and the replay at tt
   grew from 25.5 to 51.7 us. A stop of the clock inside a window is now cut out, and the
   replay goes on two periods ahead of the request that restarted the clock.
+- **The holding current went unmeasured with refresh on for one slot.** The replay took the
+  sequencer's hold only after a write it replayed anyway, and with refresh_en high in the last
+  slot alone no such write had one (a tt run printed no hold_current_ua). The write ahead of
+  the hold is now taken first, and refresh is on for the full-scale write, which drives every
+  phase-line state, so no other write is needed.
+- **`python3 -m measure replay` failed on a write record.** It loaded only the replay's
+  columns, and the hold span needs done. It now loads the write bench's columns.
 - **The refresh excursion read 302 mV.** Measured against the target node, it took in the
   kick of cmp_on's edges on that node through its 10 kohm source. The target is read a
   microsecond ahead of the refresh.
