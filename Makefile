@@ -4,7 +4,8 @@ LIMITS    := $(wildcard signoff/*.limits.toml)
 CONFIGS   := $(filter-out $(LIMITS),$(CONFIGS))
 SEQUENCER := build/seq/umatrim_seq.vvp
 REFRESHER := build/seq/umatrim_seq_refresh.vvp
-LAYOUT    := build/gds/umatrim_core.gds
+BLOCKS    := umatrim_core comparator buffer bias
+LAYOUT    := $(patsubst %,build/gds/%.gds,$(BLOCKS))
 FLOW_WORK := build/flow
 FLOW_DONE := $(FLOW_WORK)/finished
 GATES     := $(FLOW_WORK)/umatrim_seq.spice
@@ -33,13 +34,14 @@ logic:
 # PYTHON_EXE is the machine's Python with the klayout module.
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/umatrim_core.py
+# One script a block, each importing the shared drawing helpers.
+build/gds/%.gds: layout/%.py layout/draw.py
 	@test -n "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE, a Python with klayout.db, is not set" >&2; exit 1; }
 	mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/umatrim_core.py $@
+	$(PYTHON_EXE) layout/$*.py $@
 
 layout-png: $(LAYOUT)
-	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/umatrim_core_layout.png
+	for block in $(BLOCKS); do $(PYTHON_EXE) layout/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 # FLOW
 # The kit's stock OpenROAD flow, run afresh to the routed end with its work under build/flow.
