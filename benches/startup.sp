@@ -35,7 +35,10 @@ cncas ncas 0 10f
 save i(vmirror)
 let ramp_end = ramp_length*1e-6
 let stop = ramp_end + 20e-6
-let step = stop/20000
+* A step of a 4000th of the run resolves the settling time to 5 ns after the 1 us ramp and
+* 0.26 us after the 1 ms one. A 20000th moved no figure by more than 0.003 us and took 2.7 times
+* as long.
+let step = stop/4000
 tran $&step $&stop 0 $&step
 let ibias = i(vmirror)
 set wr_singlescale
