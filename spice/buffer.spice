@@ -48,18 +48,4 @@ xnullr gnull rep vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 p
 xnullb gnull gnull rep vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W ratio to xnull sets Rz times gm of xdrive
 xnulls rep nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.4 I_B
 
-* WIRE LOADS
-cwfirst first vss 3f
-cwzero zero vss 2f
-cwfold fold vss 2f
-cwfoldb foldb vss 1f
-cwfirstb firstb vss 1f
-cwdp dp vss 2f
-cwdn dn vss 2f
-cwtail tail vss 2f
-cwptail ptail vss 2f
-cwpcas pcas vss 2f
-cwgnull gnull vss 2f
-cwrep rep vss 2f
-cwout out vss 20f $ MIM bottom plate to substrate, 400 um2 of metal3
 .ends buffer
