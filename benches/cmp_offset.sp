@@ -29,40 +29,44 @@ let offset_mv = (v(inp) - v(inn))*1e3
 set offset0 = "$&offset_mv"
 
 * DEVICE GROUPS
-* Each entry is group, device type, instance.
-set devices = ( )
-set devices = ( $devices tail nfet_01v8 xtaila  tail nfet_01v8 xtailb  tail nfet_01v8 xtailc  tail pfet_01v8 xref1 )
-set devices = ( $devices tail pfet_01v8 xref2  tail pfet_01v8 xref3  tail pfet_01v8 xref4 )
-set devices = ( $devices tail nfet_01v8 xtrefn1  tail nfet_01v8 xtrefn2  tail nfet_01v8 xtrefn3  tail nfet_01v8 xtrefn4 )
-set devices = ( $devices tail nfet_01v8 xfeeda1  tail nfet_01v8 xfeeda2  tail nfet_01v8 xfeeda3  tail nfet_01v8 xfeeda4 )
-set devices = ( $devices tail nfet_01v8 xfeedb1  tail nfet_01v8 xfeedb2  tail nfet_01v8 xfeedb3  tail nfet_01v8 xfeedb4 )
-set devices = ( $devices tail pfet_01v8 xplocala1  tail pfet_01v8 xplocala2  tail pfet_01v8 xplocala3  tail pfet_01v8 xplocala4 )
-set devices = ( $devices tail pfet_01v8 xplocalb1  tail pfet_01v8 xplocalb2  tail pfet_01v8 xplocalb3  tail pfet_01v8 xplocalb4 )
+* Each entry is group, device type and instance below xcomparator. A unit stack's units are
+* xu1 to xu4 inside it.
+set devices = ( tail nfet_01v8 xtaila  tail nfet_01v8 xtailb  tail nfet_01v8 xtailc )
+foreach stack xref xplocala xplocalb
+  foreach unit xu1 xu2 xu3 xu4
+    set devices = ( $devices tail pfet_01v8 {$stack}.{$unit} )
+  end
+end
+foreach stack xtrefn xfeeda xfeedb
+  foreach unit xu1 xu2 xu3 xu4
+    set devices = ( $devices tail nfet_01v8 {$stack}.{$unit} )
+  end
+end
 set devices = ( $devices pair nfet_01v8_lvt xin1  pair nfet_01v8_lvt xin2 )
-set devices = ( $devices sources pfet_01v8 xsrc1a1  sources pfet_01v8 xsrc1a2  sources pfet_01v8 xsrc1a3  sources pfet_01v8 xsrc1a4 )
-set devices = ( $devices sources pfet_01v8 xsrc1b1  sources pfet_01v8 xsrc1b2  sources pfet_01v8 xsrc1b3  sources pfet_01v8 xsrc1b4 )
-set devices = ( $devices sources pfet_01v8 xsrc1c1  sources pfet_01v8 xsrc1c2  sources pfet_01v8 xsrc1c3  sources pfet_01v8 xsrc1c4 )
-set devices = ( $devices sources pfet_01v8 xsrc1d1  sources pfet_01v8 xsrc1d2  sources pfet_01v8 xsrc1d3  sources pfet_01v8 xsrc1d4 )
-set devices = ( $devices sources pfet_01v8 xsrc1e1  sources pfet_01v8 xsrc1e2  sources pfet_01v8 xsrc1e3  sources pfet_01v8 xsrc1e4 )
-set devices = ( $devices sources pfet_01v8 xsrc1f1  sources pfet_01v8 xsrc1f2  sources pfet_01v8 xsrc1f3  sources pfet_01v8 xsrc1f4 )
-set devices = ( $devices sources pfet_01v8 xsrc1g1  sources pfet_01v8 xsrc1g2  sources pfet_01v8 xsrc1g3  sources pfet_01v8 xsrc1g4 )
-set devices = ( $devices sources pfet_01v8 xsrc2a1  sources pfet_01v8 xsrc2a2  sources pfet_01v8 xsrc2a3  sources pfet_01v8 xsrc2a4 )
-set devices = ( $devices sources pfet_01v8 xsrc2b1  sources pfet_01v8 xsrc2b2  sources pfet_01v8 xsrc2b3  sources pfet_01v8 xsrc2b4 )
-set devices = ( $devices sources pfet_01v8 xsrc2c1  sources pfet_01v8 xsrc2c2  sources pfet_01v8 xsrc2c3  sources pfet_01v8 xsrc2c4 )
-set devices = ( $devices sources pfet_01v8 xsrc2d1  sources pfet_01v8 xsrc2d2  sources pfet_01v8 xsrc2d3  sources pfet_01v8 xsrc2d4 )
-set devices = ( $devices sources pfet_01v8 xsrc2e1  sources pfet_01v8 xsrc2e2  sources pfet_01v8 xsrc2e3  sources pfet_01v8 xsrc2e4 )
-set devices = ( $devices sources pfet_01v8 xsrc2f1  sources pfet_01v8 xsrc2f2  sources pfet_01v8 xsrc2f3  sources pfet_01v8 xsrc2f4 )
-set devices = ( $devices sources pfet_01v8 xsrc2g1  sources pfet_01v8 xsrc2g2  sources pfet_01v8 xsrc2g3  sources pfet_01v8 xsrc2g4 )
-set devices = ( $devices cascodes pfet_01v8 xcas1  cascodes pfet_01v8 xcas2  cascodes pfet_01v8 xpcas  cascodes nfet_01v8 xpcsink1 )
-set devices = ( $devices cascodes nfet_01v8 xpcsink2  cascodes nfet_01v8 xpcsink3  cascodes nfet_01v8 xpcsink4 )
+foreach side 1 2
+  foreach stack a b c d e f g
+    foreach unit xu1 xu2 xu3 xu4
+      set devices = ( $devices sources pfet_01v8 xsrc{$side}{$stack}.{$unit} )
+    end
+  end
+end
+set devices = ( $devices cascodes pfet_01v8 xcas1  cascodes pfet_01v8 xcas2  cascodes pfet_01v8 xpcas )
+foreach unit xpcsink1 xpcsink2 xpcsink3 xpcsink4
+  set devices = ( $devices cascodes nfet_01v8 $unit )
+end
 set devices = ( $devices loads nfet_01v8 xndio1  loads nfet_01v8 xndio2 )
-set devices = ( $devices second nfet_01v8 xs2aa  second nfet_01v8 xs2ab  second nfet_01v8 xs2ac  second nfet_01v8 xs2ba )
-set devices = ( $devices second nfet_01v8 xs2bb  second nfet_01v8 xs2bc  second pfet_01v8 xpdio1  second pfet_01v8 xpown1 )
-set devices = ( $devices second pfet_01v8 xpcross1  second pfet_01v8 xpdio2  second pfet_01v8 xpown2  second pfet_01v8 xpcross2 )
-set devices = ( $devices third pfet_01v8 xs3aa  third pfet_01v8 xs3ab  third pfet_01v8 xs3ac  third pfet_01v8 xs3ad )
-set devices = ( $devices third pfet_01v8 xs3ba  third pfet_01v8 xs3bb  third pfet_01v8 xs3bc  third pfet_01v8 xs3bd )
-set devices = ( $devices third nfet_01v8 xgdio1  third nfet_01v8 xgown1  third nfet_01v8 xgcross1  third nfet_01v8 xgdio2 )
-set devices = ( $devices third nfet_01v8 xgown2  third nfet_01v8 xgcross2 )
+foreach unit xs2aa xs2ab xs2ac xs2ba xs2bb xs2bc
+  set devices = ( $devices second nfet_01v8 $unit )
+end
+foreach unit xpdio1 xpown1 xpcross1 xpdio2 xpown2 xpcross2
+  set devices = ( $devices second pfet_01v8 $unit )
+end
+foreach unit xs3aa xs3ab xs3ac xs3ad xs3ba xs3bb xs3bc xs3bd
+  set devices = ( $devices third pfet_01v8 $unit )
+end
+foreach unit xgdio1 xgown1 xgcross1 xgdio2 xgown2 xgcross2
+  set devices = ( $devices third nfet_01v8 $unit )
+end
 set devices = ( $devices gain nfet_01v8 xgtaila  gain nfet_01v8 xgtailb  gain nfet_01v8_lvt xgin1  gain nfet_01v8_lvt xgin2 )
 set devices = ( $devices gain pfet_01v8 xgload1  gain pfet_01v8 xgload2  gain pfet_01v8 xinvp  gain nfet_01v8 xinvn )
 

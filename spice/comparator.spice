@@ -1,3 +1,19 @@
+* UNIT STACKS
+* Four W=2 L=2 units in series from the source end (xu1) to the drain end (xu4)
+.subckt comparator_pstack d g s b
+xu1 n1 g s b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu2 n2 g n1 b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu3 n3 g n2 b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu4 d g n3 b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+.subckt comparator_nstack d g s b
+xu1 n1 g s b sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu2 n2 g n1 b sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu3 n3 g n2 b sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu4 d g n3 b sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
 .subckt comparator vdd vss inp inn comp nbias pbias ncas cmp_on
 
 * INPUT PAIR
@@ -11,98 +27,35 @@ xin2 drain2 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd
 * One pbias stack feeds the tail reference through a switch, and the folding sources hang
 * on a local diode fed from tref. The comparator can then be switched off without touching
 * pbias, and the fold current keeps its ratio to the tail through the 8-unit feed and diode.
-xref1 ref1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the only stack on pbias, 4 units give I_B/4
-xref2 ref2 pbias ref1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref3 ref3 pbias ref2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref4 refsw pbias ref3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref refsw pbias vdd vdd comparator_pstack $ the only stack on pbias, 4 units give I_B/4
 xrefsw tref cmp_on refsw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=0.5 for low leakage while off
 * Off, the stack's current is steered into a dump stack at tref's level rather than stopped,
 * because a stack whose drain jumps to VDD kicks pbias, and every block shares it.
 xrefdump dump cmp_off refsw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdump1 dump dump dump1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the tref diode, so refsw stays put
-xdump2 dump1 dump dump2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdump3 dump2 dump dump3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdump4 dump3 dump vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrefn1 tref tref trefn1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a stack of 4 at I_B/4 sets I_B in each single unit
-xtrefn2 trefn1 tref trefn2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrefn3 trefn2 tref trefn3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrefn4 trefn3 tref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfeeda1 plocal tref feeda1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 stacks of 4, I_B/2 into the local diode
-xfeeda2 feeda1 tref feeda2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfeeda3 feeda2 tref feeda3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfeeda4 feeda3 tref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfeedb1 plocal tref feedb1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfeedb2 feedb1 tref feedb2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfeedb3 feedb2 tref feedb3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfeedb4 feedb3 tref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xplocala1 plocala1 plocal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 stacks of 4 units, I_B/4 each as the bias reference's copies
-xplocala2 plocala2 plocal plocala1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xplocala3 plocala3 plocal plocala2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xplocala4 plocal plocal plocala3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xplocalb1 plocalb1 plocal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xplocalb2 plocalb2 plocal plocalb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xplocalb3 plocalb3 plocal plocalb2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xplocalb4 plocal plocal plocalb3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdump dump dump vss vss comparator_nstack $ as the tref diode, so refsw stays put
+xtrefn tref tref vss vss comparator_nstack $ a stack of 4 at I_B/4 sets I_B in each single unit
+xfeeda plocal tref vss vss comparator_nstack $ 2 stacks of 4, I_B/2 into the local diode
+xfeedb plocal tref vss vss comparator_nstack
+xplocala plocal plocal vdd vdd comparator_pstack $ 2 stacks of 4 units, I_B/4 each as the bias reference's copies
+xplocalb plocal plocal vdd vdd comparator_pstack
 
 * FOLDING SOURCES
 * Each side has 7 stacks of 4 units on plocal, 7/4 I_B in all. The units equal the
 * local diode's, so the fold current keeps its ratio to the tail.
-xsrc1a1 src1a1 plocal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 112 um2 per side for offset
-xsrc1a2 src1a2 plocal src1a1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1a3 src1a3 plocal src1a2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1a4 drain1 plocal src1a3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1b1 src1b1 plocal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1b2 src1b2 plocal src1b1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1b3 src1b3 plocal src1b2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1b4 drain1 plocal src1b3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1c1 src1c1 plocal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1c2 src1c2 plocal src1c1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1c3 src1c3 plocal src1c2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1c4 drain1 plocal src1c3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1d1 src1d1 plocal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1d2 src1d2 plocal src1d1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1d3 src1d3 plocal src1d2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1d4 drain1 plocal src1d3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1e1 src1e1 plocal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1e2 src1e2 plocal src1e1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1e3 src1e3 plocal src1e2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1e4 drain1 plocal src1e3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1f1 src1f1 plocal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1f2 src1f2 plocal src1f1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1f3 src1f3 plocal src1f2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1f4 drain1 plocal src1f3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1g1 src1g1 plocal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1g2 src1g2 plocal src1g1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1g3 src1g3 plocal src1g2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc1g4 drain1 plocal src1g3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2a1 src2a1 plocal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2a2 src2a2 plocal src2a1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2a3 src2a3 plocal src2a2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2a4 drain2 plocal src2a3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2b1 src2b1 plocal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2b2 src2b2 plocal src2b1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2b3 src2b3 plocal src2b2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2b4 drain2 plocal src2b3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2c1 src2c1 plocal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2c2 src2c2 plocal src2c1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2c3 src2c3 plocal src2c2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2c4 drain2 plocal src2c3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2d1 src2d1 plocal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2d2 src2d2 plocal src2d1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2d3 src2d3 plocal src2d2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2d4 drain2 plocal src2d3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2e1 src2e1 plocal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2e2 src2e2 plocal src2e1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2e3 src2e3 plocal src2e2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2e4 drain2 plocal src2e3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2f1 src2f1 plocal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2f2 src2f2 plocal src2f1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2f3 src2f3 plocal src2f2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2f4 drain2 plocal src2f3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2g1 src2g1 plocal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2g2 src2g2 plocal src2g1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2g3 src2g3 plocal src2g2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc2g4 drain2 plocal src2g3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrc1a drain1 plocal vdd vdd comparator_pstack $ 112 um2 per side for offset
+xsrc1b drain1 plocal vdd vdd comparator_pstack
+xsrc1c drain1 plocal vdd vdd comparator_pstack
+xsrc1d drain1 plocal vdd vdd comparator_pstack
+xsrc1e drain1 plocal vdd vdd comparator_pstack
+xsrc1f drain1 plocal vdd vdd comparator_pstack
+xsrc1g drain1 plocal vdd vdd comparator_pstack
+xsrc2a drain2 plocal vdd vdd comparator_pstack
+xsrc2b drain2 plocal vdd vdd comparator_pstack
+xsrc2c drain2 plocal vdd vdd comparator_pstack
+xsrc2d drain2 plocal vdd vdd comparator_pstack
+xsrc2e drain2 plocal vdd vdd comparator_pstack
+xsrc2f drain2 plocal vdd vdd comparator_pstack
+xsrc2g drain2 plocal vdd vdd comparator_pstack
 
 * CASCODES
 xcas1 fold1 pcas drain1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its gate capacitance loads the drain node
@@ -202,27 +155,4 @@ xwakeoff wake cmp_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 xwakeend wake tref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xwakeplocal plocal wake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xwaketref vdd wake tref vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-
-* WIRE LOADS
-cw1 tail vss 2f
-cw2 drain1 vss 3f
-cw3 drain2 vss 3f
-cw4 fold1 vss 3f
-cw5 fold2 vss 3f
-cw6 mid vss 2f
-cw7 mir vss 2f
-cw8 out1 vss 2f
-cw9 gref vss 2f
-cw10 gain vss 1f
-cw11 out2 vss 2f
-cw12 pcas vss 2f
-cw13 gtail vss 2f
-cw14 tref vss 2f
-cw15 plocal vss 3f
-cw16 cmp_off vss 2f
-cw17 cmp_late vss 3f $ with the bottom plate of xwake
-cw18 wake vss 2f
-cw19 refsw vss 1f
-cw20 dump vss 1f
 .ends
