@@ -7,9 +7,10 @@ vsupply vdd 0 {vdd}
 * The bias cell sets I_B = n UT ln4 / R on a res_high_po of W=0.35 L=94. The bench takes a
 * current proportional to absolute temperature and scales it by the current of the same
 * resistor at a fixed 50 mV, so I_B keeps the resistor's corner and temperature coefficient.
-* kbias sets 0.496 uA at tt, the bias cell's pbias mirror current in its bias_op bench. The
-* current then stays within 0.5% of that mirror at ss, ff, sf, fs and sf at 1.98 V and 70 C.
-.param kbias = 0.9367
+* kbias sets 0.481 uA at tt, the drawn bias cell's pbias mirror current in its bias_op bench.
+* Calibrated so on the bias before its resistors were drawn as segments, the current stayed
+* within 0.5% of that mirror at ss, ff, sf, fs and sf at 1.98 V and 70 C.
+.param kbias = 0.908
 vrefer refer 0 0.05
 xrefer refer 0 0 sky130_fd_pr__res_high_po w=0.35 l=94
 bpbias pbias 0 i = {kbias} * (temper + 273.15) / 300.15 * (-i(vrefer))

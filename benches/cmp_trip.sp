@@ -6,10 +6,16 @@ vhalf half 0 {vdd/2}
 
 * BIAS
 * Bench currents into diodes sized like the bias cell's outputs, so the figure is the
-* comparator's own.
-ipbias pbias 0 0.5u
+* comparator's own. The current follows the bias cell's I_B = n UT ln4 / R on a res_high_po
+* of W=0.35 L=94: a current proportional to absolute temperature, scaled by that resistor's
+* current at a fixed 50 mV, with kbias setting the drawn bias's 0.481 uA at tt (as in the
+* buffer's own bench).
+.param kbias = 0.908
+vrefer refer 0 0.05
+xrefer refer 0 0 sky130_fd_pr__res_high_po w=0.35 l=94
+bpbias pbias 0 i = {kbias} * (temper + 273.15) / 300.15 * (-i(vrefer))
+bncas vdd ncas i = {kbias} * (temper + 273.15) / 300.15 * (-i(vrefer))
 xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-incas vdd ncas 0.5u
 xrcas ncas nbias 0 sky130_fd_pr__res_high_po w=0.35 l=510
 xnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
