@@ -1,57 +1,47 @@
-"""Area estimate of the blocks that are not drawn, scaled from the drawn core."""
+"""Area of the drawn blocks, read from the GDS that make layout builds, and the whole IP's estimate."""
 
-import re
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
 ROOT = Path(__file__).resolve().parent.parent
-CORE_AREA = 36.5 * 68.2          # drawn core, um2
-CI_BLOCK = 33.0 * 33.0           # the 2 x 2 block of Ci units inside it, um2
-MIM_MARGIN = 1.0                 # plate spacing around each capacitor, um
-RESISTOR_SPACING = 3.0           # res_high_po bodies side by side, times their width
+BLOCKS = ["umatrim_core", "comparator", "buffer", "bias"]
+BOUNDARY = (235, 4)
 
-CORE_FILES = ["hold_cell", "write_source", "umatrim_core"]
-BLOCK_FILES = ["buffer", "comparator", "bias"]
+# The wiring between the blocks is not drawn yet, so the estimate adds a share of the blocks'
+# area for it until the bank's floorplan places and straps them.
+WIRING_SHARE = 0.25
 
 
-def devices(name):
-    """Gate area of the MOS devices, plate area of the MIM capacitors and body area of the
-    resistors in one block's netlist, in um2."""
-    gate = plate = body = 0.0
-    for line in (ROOT / "spice" / f"{name}.spice").read_text().splitlines():
-        line = line.split("$")[0].strip()
-        if not line.lower().startswith("x"):
-            continue
-        size = dict((key, float(value)) for key, value in re.findall(r"\b([wl])=([0-9.eE+-]+)", line))
-        if "fet_01v8" in line:
-            gate += size["w"] * size["l"]
-        elif "cap_mim" in line:
-            plate += (size["w"] + 2 * MIM_MARGIN) * (size["l"] + 2 * MIM_MARGIN)
-        elif "res_" in line:
-            body += size["w"] * RESISTOR_SPACING * size["l"]
-    return gate, plate, body
+def box(name):
+    """Width and height in um of a block's boundary, or of its bounding box where it has none."""
+    layout = db.Layout()
+    layout.read(str(ROOT / "build" / "gds" / f"{name}.gds"))
+    cell = layout.top_cell()
+    boundary = layout.find_layer(*BOUNDARY)
+    extent = cell.dbbox_per_layer(boundary) if boundary is not None else db.DBox()
+    if extent.empty():
+        extent = cell.dbbox()
+    return extent.width(), extent.height()
 
 
 def main(sequencer_die_area):
-    # The drawn core sets the ratio of laid-out area to gate area for the MOS devices.
-    core_gate = sum(devices(name)[0] for name in CORE_FILES)
-    ratio = (CORE_AREA - CI_BLOCK) / core_gate
-    rows = [("umatrim_core (drawn)", CORE_AREA)]
-    for name in BLOCK_FILES:
-        gate, plate, body = devices(name)
-        rows.append((name, gate * ratio + plate + body))
+    rows = [(f"{name} (drawn, {width:.1f} x {height:.1f} um)", width * height)
+            for name, (width, height) in ((name, box(name)) for name in BLOCKS)]
     rows.append(("sequencer (flow's die)", sequencer_die_area))
-    total = sum(area for _, area in rows)
+    blocks = sum(area for _, area in rows)
+    total = blocks * (1 + WIRING_SHARE)
 
-    print(f"# made by doc/estimate_area.py: MOS gate area times {ratio:.2f} (the drawn core's "
-          "ratio), MIM plates with 1 um margins, resistor bodies at 3 widths a pitch, the "
-          "sequencer's die from the OpenROAD flow")
+    print(f"# made by doc/estimate_area.py: each drawn block's boundary from build/gds, the sequencer's "
+          f"die from the OpenROAD flow, and {WIRING_SHARE:.0%} of their sum for the wiring between them")
     for name, area in rows:
-        print(f"{name:28s} {area:8.0f} um2")
-    print(f"{'whole IP':28s} {total:8.0f} um2 (about {total ** 0.5:.0f} um square)")
+        print(f"{name:40s} {area:8.0f} um2")
+    print(f"{'blocks':40s} {blocks:8.0f} um2")
+    print(f"{'whole IP, with wiring':40s} {total:8.0f} um2 (about {total ** 0.5:.0f} um square)")
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
-        sys.exit("usage: estimate_area.py SEQUENCER_DIE_AREA_UM2")
+        sys.exit("usage: $PYTHON_EXE doc/estimate_area.py SEQUENCER_DIE_AREA_UM2")
     main(float(sys.argv[1]))

@@ -7,16 +7,13 @@ from draw import (BOUNDARY, CELL, DIFF, LI, LVTN, MET1, MET2, MET3, MET4, NPC, N
 
 begin("comparator")
 
-# Every terminal drops on metal1 into the channel above or below its row, onto a metal2 track of its
-# net, and nets whose spans do not overlap share a track. A net on tracks in several channels joins
-# them on its own metal3 riser.
+# Every terminal drops on metal1 into the channel above or below its row, onto its net's metal2
+# track in that channel. A net on tracks in several channels joins them on its own metal3 riser.
 PINS = defaultdict(list)  # channel: [(net, x, y)]
 CHANNELS = {}  # channel: y of its lowest track
 GATE_Y = 0.385  # diffusion edge to gate contact, so that li ties clear the contact columns by 0.17
 PITCH = 0.52  # track pitch
 SPACE = 0.65  # between strips, for the implants
-TRACKS = defaultdict(lambda: 30)  # per channel, from a first placement
-RISERS = {}  # net: x of its metal3 riser
 
 
 def devices(x, edge, parts, gates_to, contacts_to, gates_up=True, kind="n", lvt=False):
@@ -106,7 +103,7 @@ def tap(x, y, length, channel, kind="n"):
 def channel(name, low):
     """Tracks of the channel from low up; returns the top track."""
     CHANNELS[name] = low
-    return low + PITCH * (TRACKS[name] - 1)
+    return low + PITCH * (len(TRACKS[name]) - 1)
 
 
 # INPUT PAIR
@@ -261,44 +258,6 @@ def place():
     rect(NWELL, 0.0, well_bottom, end + 0.5, top + 1.3)
 
 
-def assign(name):
-    """Tracks of a channel: nets with pins from above on top, from both sides in the middle, from
-    below at the bottom; within each group, nets whose spans are 0.7 um apart share a track."""
-    low, sides, spans = CHANNELS[name], defaultdict(set), defaultdict(list)
-    for net, x, y in PINS[name]:
-        sides[net].add(y > low)
-        spans[net].append(x)
-    for (channel_name, net), xs in REACH.items():
-        if channel_name == name:
-            spans[net] += xs
-    found, used = {}, 0
-    for group in ({True}, {True, False}, {False}):
-        ends = []
-        reach = {net: spans[net] + ([RISERS[net]] if net in RISERS else []) for net in sides if sides[net] == group}
-        for net, xs in sorted(reach.items(), key=lambda item: min(item[1])):
-            index = next((index for index, end in enumerate(ends) if end + 0.7 < min(xs)), len(ends))
-            ends[index:index + 1] = [max(xs)]
-            found[net] = used + index
-        used += len(ends)
-    return found, used
-
-
-def place_risers():
-    """Risers start under the middle pin of their net and step right, clear of each other."""
-    levels = defaultdict(set)
-    for name, pins in PINS.items():
-        for net, x, y in pins:
-            levels[net].add(name)
-    for net in [net for net, names in levels.items() if len(names) > 1 and net not in RISERS]:
-        xs = sorted(x for pins in PINS.values() for pin_net, x, y in pins if pin_net == net)
-        RISERS[net] = xs[len(xs) // 2]
-    placed = list(FIXED.values())
-    for net in sorted((net for net in RISERS if net not in FIXED), key=lambda net: RISERS[net]):
-        while any(abs(RISERS[net] - other) < 0.9 for other in placed):
-            RISERS[net] += 0.3
-        placed.append(RISERS[net])
-
-
 # CAPACITORS
 # Under the bias row, right of the input pair. Top plates reach their risers on metal4, the
 # bottom plates of xctail and xcslow drop to the vss track below.
@@ -306,62 +265,93 @@ TAIL_CAP, SLOW_CAP, WAKE_CAP = (22.0, 2.4, 16), (39.8, 2.4, 11), (45.0, 16.0, 4)
 FIXED = {"tail": 19.9, "slow": SLOW_CAP[0] + 1, "wake": WAKE_CAP[0] + 1, "cmp_late": WAKE_CAP[0] + 3, "vss": -0.3}
 REACH = {("c6", "vss"): [TAIL_CAP[0] + 3.1, SLOW_CAP[0] + 3.1]}  # track ends beyond the pins
 
-# The channels are sized from a first placement, since no pin's x depends on them.
-for _ in range(2):
-    CELL[0].clear()
-    PINS.clear()
-    RISERS.clear()
-    RISERS.update(FIXED)
-    place()
-    place_risers()
-    for name in list(PINS):
-        TRACKS[name] = assign(name)[1]
+# TRACK PLAN
+# Tracks of each channel from the bottom up. Nets in a tuple share one track end to end.
+TRACKS = {
+    "c6": ["inp", "inn", "vss"],
+    "c5": ["drain2", "drain1", "tail"],
+    "c4": ["inn", "inp", "vss", "plocal", ("tail", "gtail")],
+    "c3": ["tref", "dump", "wake", "cmp_off", "cmp_late", ("out2", "slow"), "gtail",
+           ("gain", "comp", "plocal", "refsw"), ("mir", "mid", "vdd", "pcas"), "vss"],
+    "c2": ["wake", "slow", "tref", "cmp_on", ("out1", "cmp_off"), ("fold2", "fold1", "gref", "out2"),
+           "drain1", ("drain2", "cmp_late"), ("mir", "mid", "gain", "plocal", "pcas"), "vdd"],
+    "c1": ["vdd", "mid", ("mir", "comp", "cmp_off"), "cmp_on", "pcas", "tail", "drain2", "drain1",
+           ("plocal", "pbias", "refsw")],
+    "c0": ["slow", "vdd"],
+}
+RISERS = {**FIXED,  # net: x of its metal3 riser
+          "mir": 5.45, "inn": 11.84, "inp": 12.74, "drain1": 16.51, "drain2": 18.78, "mid": 20.82,
+          "vdd": 27.86, "gain": 33.99, "out2": 35.845, "comp": 38.24, "plocal": 39.21, "cmp_on": 41.755,
+          "cmp_off": 42.88, "tref": 48.95, "pcas": 49.97, "refsw": 51.24, "gtail": 57.65}
 
-
+place()
 pads = {net: mim(cap_x, cap_y, side, side, contact=2.0)
         for (cap_x, cap_y, side), net in zip((TAIL_CAP, SLOW_CAP, WAKE_CAP), ("tail", "slow", "wake"))}
 
 
-# ROUTING
-def route():
-    tracks, spans, metal1 = {}, defaultdict(list), defaultdict(list)  # by (channel, net)
-    for name in sorted(PINS):
-        found, count = assign(name)
-        for net, index in found.items():
-            track_y = tracks[(name, net)] = CHANNELS[name] + PITCH * (count - 1 - index)
-            spans[(name, net)] += REACH.get((name, net), [])
-            vias = []
-            for x, y in sorted((x, y) for pin_net, x, y in PINS[name] if pin_net == net):
-                wire(MET1, [(x, y), (x, track_y)], 0.23)
-                if vias and x - vias[-1] < 0.5:  # too close for a second via: join the first on metal1
-                    wire(MET1, [(vias[-1], track_y), (x, track_y)], 0.32)
-                else:
-                    via1(x, track_y)
-                    vias.append(x)
-                metal1[name].append((net, x, min(y, track_y), max(y, track_y)))
-                spans[(name, net)].append(x)
-    levels = defaultdict(list)
-    for (name, net), track_y in tracks.items():
-        levels[net].append(track_y)
-    for (name, net), xs in spans.items():
-        if len(levels[net]) > 1:
-            xs = xs + [RISERS[net]]
-            via2(RISERS[net], tracks[(name, net)])
-        wire(MET2, [(min(xs), tracks[(name, net)]), (max(xs), tracks[(name, net)])], 0.37)
-    for net, ys in levels.items():
-        if len(ys) > 1:
-            wire(MET3, [(RISERS[net], min(ys)), (RISERS[net], max(ys))], 0.3)
-
-    # A pin from above and one from below can meet in metal1 where their tracks cross over.
-    for name, segments in metal1.items():
-        for index, (net, x, y1, y2) in enumerate(segments):
-            for other, other_x, other_y1, other_y2 in segments[index + 1:]:
-                if other != net and abs(x - other_x) < 0.46 and y1 < other_y2 + 0.3 and other_y1 < y2 + 0.3:
-                    sys.exit(f"metal1 of {net} and {other} meet in channel {name} at x {x:.2f}")
-    return tracks, spans, levels
+# WIRING
+TRACK_Y = {}  # (channel, net): y
+for name, nets in TRACKS.items():
+    for index, shared in enumerate(nets):
+        for net in shared if isinstance(shared, tuple) else [shared]:
+            TRACK_Y[(name, net)] = CHANNELS[name] + PITCH * index
+METAL1 = defaultdict(list)  # channel: [(net, x, y1, y2)]
 
 
-tracks, spans, levels = route()
+def drop(name, net):
+    """The net's pins in a channel onto its track, left to right; returns their x."""
+    track_y, vias, xs = TRACK_Y[(name, net)], [], []
+    for x, y in sorted((x, y) for pin_net, x, y in PINS[name] if pin_net == net):
+        wire(MET1, [(x, y), (x, track_y)], 0.23)
+        if vias and x - vias[-1] < 0.5:  # too close for a second via: join the first on metal1
+            wire(MET1, [(vias[-1], track_y), (x, track_y)], 0.32)
+        else:
+            via1(x, track_y)
+            vias.append(x)
+        METAL1[name].append((net, x, min(y, track_y), max(y, track_y)))
+        xs.append(x)
+    return xs
+
+
+def track(name, net, xs):
+    track_y = TRACK_Y[(name, net)]
+    wire(MET2, [(min(xs), track_y), (max(xs), track_y)], 0.37)
+
+
+def riser(net, ys):
+    for y in ys:
+        via2(RISERS[net], y)
+    wire(MET3, [(RISERS[net], min(ys)), (RISERS[net], max(ys))], 0.3)
+
+
+pinned = sorted({(name, net) for name, pins in PINS.items() for net, x, y in pins})
+for name, net in pinned:
+    if (name, net) not in TRACK_Y:
+        sys.exit(f"{net} has no track in channel {name}")
+spans = {(name, net): REACH.get((name, net), []) + drop(name, net) for name, net in pinned}
+levels = defaultdict(list)
+for name, net in spans:
+    levels[net].append(TRACK_Y[(name, net)])
+ends = {(name, net): xs + [RISERS[net]] if len(levels[net]) > 1 else xs for (name, net), xs in spans.items()}
+for (name, net), xs in ends.items():
+    track(name, net, xs)
+for net, ys in levels.items():
+    if len(ys) > 1:
+        riser(net, ys)
+
+# Nets that share a track must stay 0.7 apart along it.
+for (name, net), xs in ends.items():
+    for (other_name, other), other_xs in ends.items():
+        if (other_name == name and other != net and TRACK_Y[(name, other)] == TRACK_Y[(name, net)]
+                and min(xs) <= min(other_xs) <= max(xs) + 0.7):
+            sys.exit(f"metal2 of {net} and {other} meet in channel {name}")
+
+# A pin from above and one from below can meet in metal1 where their tracks cross over.
+for name, segments in METAL1.items():
+    for index, (net, x, y1, y2) in enumerate(segments):
+        for other, other_x, other_y1, other_y2 in segments[index + 1:]:
+            if other != net and abs(x - other_x) < 0.46 and y1 < other_y2 + 0.3 and other_y1 < y2 + 0.3:
+                sys.exit(f"metal1 of {net} and {other} meet in channel {name} at x {x:.2f}")
 
 # CAPACITOR PLATES
 for net in ("tail", "slow", "wake"):
@@ -370,14 +360,14 @@ for net in ("tail", "slow", "wake"):
     via3(riser_x, join_y)
 wire(MET3, [(RISERS["cmp_late"], WAKE_CAP[1] + 2.0), (RISERS["cmp_late"], min(levels["cmp_late"]))], 0.3)
 for cap_x, cap_y, side in (TAIL_CAP, SLOW_CAP):
-    rect(MET3, cap_x + 2.6, tracks[("c6", "vss")] - 0.25, cap_x + 3.6, cap_y)
-    via2(cap_x + 3.1, tracks[("c6", "vss")])
+    rect(MET3, cap_x + 2.6, TRACK_Y[("c6", "vss")] - 0.25, cap_x + 3.6, cap_y)
+    via2(cap_x + 3.1, TRACK_Y[("c6", "vss")])
 
 # PORTS
 # nbias and ncas are not used inside, so they are bare metal2 stubs at the bottom edge.
 for net in ("vdd", "vss", "inp", "inn", "comp", "cmp_on", "pbias"):
-    name = min(name for name, pin_net in tracks if pin_net == net)
-    label(MET2, net, min(spans[(name, net)]), tracks[(name, net)])
+    name = min(name for name, pin_net in spans if pin_net == net)
+    label(MET2, net, min(spans[(name, net)]), TRACK_Y[(name, net)])
 for index, net in enumerate(("nbias", "ncas")):
     rect(MET2, 44.0 + 2 * index, -0.3, 45.0 + 2 * index, 0.0)
     label(MET2, net, 44.5 + 2 * index, -0.15)
