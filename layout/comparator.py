@@ -267,10 +267,13 @@ REACH = {("c6", "vss"): [TAIL_CAP[0] + 3.1, SLOW_CAP[0] + 3.1]}  # track ends be
 
 # TRACK PLAN
 # Tracks of each channel from the bottom up. Nets in a tuple share one track end to end.
+# inp and inn lie on either side of a vss track, and their risers stand left of the pair with the
+# vss riser between them. Side by side over the pair they coupled 3.1 fF, so a 0.7 V step of
+# vtarget moved the held vout by 0.43 mV.
 TRACKS = {
-    "c6": ["inp", "inn", "vss"],
+    "c6": ["inp", "vss", "inn"],
     "c5": ["drain2", "drain1", "tail"],
-    "c4": ["inn", "inp", "vss", "plocal", ("tail", "gtail")],
+    "c4": ["inn", "vss", "inp", "plocal", ("tail", "gtail")],
     "c3": ["tref", "dump", "wake", "cmp_off", "cmp_late", ("out2", "slow"), "gtail",
            ("gain", "comp", "plocal", "refsw"), ("mir", "mid", "vdd", "pcas"), "vss"],
     "c2": ["wake", "slow", "tref", "cmp_on", ("out1", "cmp_off"), ("fold2", "fold1", "gref", "out2"),
@@ -280,7 +283,7 @@ TRACKS = {
     "c0": ["slow", "vdd"],
 }
 RISERS = {**FIXED,  # net: x of its metal3 riser
-          "mir": 5.45, "inn": 11.84, "inp": 12.74, "drain1": 16.51, "drain2": 18.78, "mid": 20.82,
+          "mir": 5.45, "inn": 1.2, "inp": -1.2, "drain1": 16.51, "drain2": 18.78, "mid": 20.82,
           "vdd": 27.86, "gain": 33.99, "out2": 35.845, "comp": 38.24, "plocal": 39.21, "cmp_on": 41.755,
           "cmp_off": 42.88, "tref": 48.95, "pcas": 49.97, "refsw": 51.24, "gtail": 57.65}
 
