@@ -64,6 +64,85 @@ simulation with `signoff sim` at the corner named.
   notch, and the centre metal4 square did not cover the corner via3s. The wire is 0.32 um and
   the square 4.4 um.
 
+## Block layouts
+
+The comparator, the buffer and the bias are drawn by their own scripts on the helpers that the
+core's script used (layout/draw.py). Figures here are from `signoff extract` and `signoff run`
+on each block's own configuration.
+
+### Comparator
+
+- **LVS found 17 source columns.** The column order had 15 inner letters. It is now one local
+  diode at each end and seven columns a side between them.
+- **LVS kept the dummy columns.** Their series units left the inner diffusions floating, so
+  netgen saw real devices. Every inner diffusion of a dummy now ties to its vdd li, so each
+  unit is shorted and dropped.
+- **LVS shorted slow to wake.** slow's metal4 strap ran over the wake capacitor's pad. The wake
+  capacitor moved right.
+- **nsdm.1, psdm.1, capm.2b, capm.11, m3.2 and met3.3c.** Neighbouring strips' implants were
+  0.15 to 0.35 um apart (now 0.65 um), xcslow's bottom plate was 1.12 um from xctail's (now
+  1.8 um), and the vss riser crossed the tail capacitor (the tail and vss risers now stand
+  outside the capacitors).
+- **m1.2, m2.2 and via.2 in the channels.** The lowest track's via pads came within 0.13 um of
+  the gate-contact pads, via2 pads at a 0.5 um pitch left 0.015 um notches on 0.28 um tracks,
+  and two pins of one net 0.3 to 0.45 um apart gave two via1 too close. The first track now
+  starts 0.5 um above the gate contacts, tracks are 0.37 um wide at a 0.52 um pitch, and a
+  second close pin joins the first on metal1.
+- **LU.2 and LU.3 in Magic.** Some diffusion lay more than 15 um from a tap. Each row has taps
+  inside it and an n-tap runs across the stack tops.
+- **The drawn lag is about 118 ns at tt against 70 ns on the schematic** (1.05 V, 3.8 mV/us,
+  `comparator` bench of its own configuration), above the 100 ns of the budget. Removing the
+  extracted capacitance group by group points at the wiring on gref, out1, out2 and gain,
+  then at signal-to-signal coupling. A first floorplan gave -0.64 mV of trip error at tt and
+  this one -0.58 mV, with half the wiring on those nodes. Going further would need the third
+  and gain stages redrawn without a channel between their P and N halves. The trip error is
+  0.75 mV at worst (ss) against the 2 mV row, so this was not done.
+- **The held vout moved 0.43 mV on a target step.** The first drawn comparator put inp and inn
+  on neighbouring tracks and their risers 0.9 um apart over the pair, 3.1 fF between them, and
+  `target_kick` read 0.417 to 0.426 mV over the corners against 0.2 mV (CI run of commit
+  07a082e, extracted blocks). A vss track now runs between them in both channels and the two
+  risers stand left of the pair with the vss riser between them, which gives 0.47 fF and
+  0.084 to 0.089 mV at tt and ff (`signoff sim signoff/umatrim.toml target_kick --corner ff,tt`).
+- **A computed track assignment.** The first script gave each channel's tracks by a left-edge
+  assignment over the nets. The channels now follow a written track plan and fixed riser
+  positions, which gave the same GDS.
+
+### Buffer
+
+- **58.8 degrees at ff on the first extraction,** against 62.3 on the schematic with its
+  estimated wire loads. Signal diffusions took metal1 along their whole li, the load gates
+  took fold on a poly bar along their length, and inp and inn ran on metal3 next to dp and dn.
+  Single mcons at the ends of the signal li, two gate tabs joined by a short poly bridge, the
+  gate contacts moved away from first and fold, the input runs moved 1.3 to 1.9 um off dp and
+  dn and 0.2 um metal2 gave 60.0 degrees. Drawing xdrive and xsink as single fingers, as in the
+  schematic, gave 60.7 (as two fingers they simulated 0.3 to 0.4 degrees lower at ff).
+- **The NMOS pair's end dummies stayed in LVS.** With the gate on vss and both sides on tail,
+  netgen kept each as a fifth lvt device. They are floating poly stripes now.
+- **ptail split, LU.3, capm.2b_a, capm.11, met3.3d, ct.1_b, li.3 and nsdm.1.** An mcon past the
+  end of the ptail tap's li, wells more than 15 um from an n-tap, the rep metal3 run too close
+  to the Miller capacitor's bottom plate, out's via stack over the mcons along xdrive's drain,
+  a li link 0.1 um short of its tap row and 0.37 um between two nsdm areas. Each was moved or
+  given its own tap, and out's stack uses via1 and via2 only.
+- **The loads are a mirrored pair, not interdigitated.** xloadn and xloadp are W = 1 um each
+  and share their source. Interdigitating them would take each finger to W = 0.5 um, where
+  narrow-width mismatch grows, so they stay as one finger each either side of the source.
+
+### Bias
+
+- **LVS counted 8 nfets against 7.** The K bank's end dummies had their gates on vss. signoff
+  drops a dummy only when its drain, gate and source share one net, so the dummy gates now
+  sit on tail.
+- **li.1 at xp4's source.** Its li strap met the end of the n-tap's li row and left a sliver
+  under 0.17 um. The n-tap starts 0.4 um further left.
+- **Urpm made the resistors res_xhigh_po.** Magic's kit files read poly under rpm alone as
+  res_high_po and poly under urpm as res_xhigh_po, so the segments have rpm, the poly
+  resistor marker and psdm, and no urpm.
+- **I_B fell 3% with the segments.** Drawn as 23.5 um segments, xr1 (4 segments, 94 um) and
+  xr2 (22 segments, 517 um for 510) carry one head resistance each segment, which lowered I_B
+  at tt from 0.555 to 0.538 uA (nbias copy) and raised ncas - nbias from 0.250 to 0.255 V
+  (`bias_op`, schematic with the segments, which the extraction matches). A 47 um segment would
+  have moved I_B about 1% but made the bank about 51 um tall.
+
 ## Output buffer
 
 - **Nulling resistor with its gate at VDD.** The triode device ran from 92 kohm to 817 kohm
