@@ -261,7 +261,7 @@ def place():
 # CAPACITORS
 # Under the bias row, right of the input pair. Top plates reach their risers on metal4, the
 # bottom plates of xctail and xcslow drop to the vss track below.
-TAIL_CAP, SLOW_CAP, WAKE_CAP = (22.0, 2.4, 16), (39.8, 2.4, 11), (45.0, 16.0, 4)
+TAIL_CAP, SLOW_CAP, WAKE_CAP = (22.0, 2.4, 16), (39.8, 2.4, 11), (45.0, 16.0, 8, 4)  # x, y, sides
 FIXED = {"tail": 19.9, "slow": SLOW_CAP[0] + 1, "wake": WAKE_CAP[0] + 1, "cmp_late": WAKE_CAP[0] + 3, "vss": -0.3}
 REACH = {("c6", "vss"): [TAIL_CAP[0] + 3.1, SLOW_CAP[0] + 3.1]}  # track ends beyond the pins
 
@@ -288,8 +288,8 @@ RISERS = {**FIXED,  # net: x of its metal3 riser
           "cmp_off": 42.88, "tref": 48.95, "pcas": 49.97, "refsw": 51.24, "gtail": 57.65}
 
 place()
-pads = {net: mim(cap_x, cap_y, side, side, contact=2.0)
-        for (cap_x, cap_y, side), net in zip((TAIL_CAP, SLOW_CAP, WAKE_CAP), ("tail", "slow", "wake"))}
+pads = {net: mim(cap[0], cap[1], cap[2], cap[-1], contact=2.0)
+        for cap, net in zip((TAIL_CAP, SLOW_CAP, WAKE_CAP), ("tail", "slow", "wake"))}
 
 
 # WIRING

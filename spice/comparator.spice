@@ -150,7 +150,7 @@ xoffout2 out2 cmp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 * at every DC point at ss, and pcas follows tref quickly enough without it.
 xlatep cmp_late cmp_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xlaten cmp_late cmp_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xwake wake cmp_late sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, several times the gates it drives
+xwake wake cmp_late sky130_fd_pr__cap_mim_m3_1 w=8 l=4 $ about 70 fF, several times the gates and the wiring it drives
 xwakeoff wake cmp_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xwakeend wake tref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xwakeplocal plocal wake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
