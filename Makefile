@@ -112,14 +112,14 @@ endef
 
 sweeps: rtl layout
 	mkdir -p doc/results
-	$(call sweep,$(RATES),rates,extracted core)
-	$(call sweep,$(RESET),reset,extracted core)
-	$(call sweep,$(COMPARE),comparator,schematic)
-	$(call sweep,$(CMP_WAKE),cmp_wake,schematic)
-	$(call sweep,$(CMP_KICK),cmp_kick,schematic)
-	$(call sweep,$(CMP_SWEEP),cmp_sweep,schematic)
-	$(call sweep,$(BUF_SWEEP),buf_sweep,schematic)
-	$(call sweep,$(BUF_LOW),buf_low,schematic)
+	$(call sweep,$(RATES),rates,extracted blocks)
+	$(call sweep,$(RESET),reset,extracted blocks)
+	$(call sweep,$(COMPARE),comparator,extracted blocks)
+	$(call sweep,$(CMP_WAKE),cmp_wake,extracted blocks)
+	$(call sweep,$(CMP_KICK),cmp_kick,extracted blocks)
+	$(call sweep,$(CMP_SWEEP),cmp_sweep,extracted blocks)
+	$(call sweep,$(BUF_SWEEP),buf_sweep,extracted blocks)
+	$(call sweep,$(BUF_LOW),buf_low,extracted blocks)
 
 # Each block's shortest bench at the crossings of process, supply, temperature and passives
 # that the locked corners leave out. Failures are recorded too.
@@ -128,7 +128,7 @@ CROSSED_BENCHES := startup core hold buffer comparator
 
 crossed: rtl layout
 	mkdir -p doc/results
-	echo "# made by make crossed: $(SIGNOFF) sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 (extracted core, schematic elsewhere)" > doc/results/crossed.txt
+	echo "# made by make crossed: $(SIGNOFF) sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 (extracted blocks)" > doc/results/crossed.txt
 	$(SIGNOFF) sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 2>&1 | tee -a doc/results/crossed.txt
 
 # MODEL REPORT

@@ -524,6 +524,9 @@ a few flip-flops see the clock in DONE. The last column names the rows and runs 
        the CI run of commit 75db6ed.
        ``buffer`` gained a point at 0.5 V, and every locked corner has 62.0 degrees or
        more.
+       Drawn buffer alone (``signoff/buffer.toml``, CI run of commit 412bc13, extracted):
+       61.0 degrees at ff and 65.7 at sf, 1.98 V, 70 C, against 63.2 and 67.9 on its
+       schematic without wire loads.
    * - U3
      - Holding current of 13.5 to 14.8 uA at tt with the comparator running and every
        flip-flop of the sequencer clocked in DONE.
@@ -599,6 +602,12 @@ cases by hand. V4 and V5 concern the bank of four cells, which is not built yet.
      - The sequencer's testbench (``logic``): refreshes from above and below, a write
        after a long hold, the clock stopped in DONE and IDLE. ``cmp_wake`` at every
        corner. The planted fault ``sequencer_skips_wake`` fails ``logic_bench``.
+       The drawn comparator first woke in 1.91 us at ss (``cmp_wake``, extracted blocks,
+       commit 63357b7). With its wake capacitor at 8 x 4 um ``cmp_wake_short``
+       (``sweeps/wake.toml``, 0.5 mV above the trip) reads 1.46 us at ss and 0.49 to
+       1.18 us at the other corners (extracted, ``doc/results/cmp_wake_short.txt``), and
+       the full ``cmp_wake`` bench read 1.46 us at ss, the one corner that it finished
+       (``doc/results/cmp_wake_drawn.txt``).
 
 Found on the way
 ~~~~~~~~~~~~~~~~

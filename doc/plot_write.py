@@ -28,7 +28,7 @@ def main(record_path, output="doc/write_tt.png"):
     whole.plot(time, record["vtarget"], lw=0.8, ls="--", label="vtarget")
     whole.set_xlabel("time (us)")
     whole.set_ylabel("V")
-    whole.set_title("Write pattern at tt, extracted core")
+    whole.set_title("Write pattern at tt, extracted blocks")
     whole.legend(loc="upper center", fontsize=8)
 
     errors = [write.error * 1e3 for write in writes]

@@ -15,8 +15,10 @@ with 3-bit per Cell Weights and 1 uA Current Steps" (Kim, Song, Kim, section II.
 The hold amplifier's self-cascoded load gives it a finite loop gain T, and a small capacitor
 Cp from the storage node to ground is sized so that Cp/Ci equals 1/T, the supply-rejection
 condition of the same paper's section IV. VDD minus the output then stays fixed as VDD moves.
-The core (hold cell, write source and the vrep replica) is drawn by `layout/umatrim_core.py`
-and every row that the specification states as extracted runs on its extracted netlist.
+Every block is drawn by a short klayout.db script of its own (`layout/umatrim_core.py` for the
+core with its hold cell, write source and vrep replica, `layout/comparator.py`,
+`layout/buffer.py` and `layout/bias.py`), and every row of the IP runs on the blocks' extracted
+netlists. The wiring between the blocks stays as estimated loads in the analog top.
 
 Between writes the IP holds in a low-current mode. The sequencer switches the comparator on
 with cmp_on only for a write or a refresh (a refresh wakes it for 8 cycles first), and its
@@ -44,16 +46,17 @@ Every row of the specification, the project's own rows and the source and run of
 are in the datasheet, `doc/datasheet.md`, with the supply current split by block, the write
 error split into its terms per corner, the model's histograms and drift records, and the area.
 
-The last CI run, `.ci/run` on a fresh clone of commit 75db6ed with the hold mode, was green.
-The spec check of `signoff/umatrim.toml` (extracted core, the other blocks schematic) ended in
-SIGNOFF OPEN: 24 of 25 items passed, and the refresh excursion (2.89 mV at ff against 2 mV)
-stands in `signoff/pending` with five recorded attempts. Its four planted faults failed their
-targets, and the drawn core's configuration ended in SIGNOFF PASS.
+The last CI run, `.ci/run` on a fresh clone of commit 412bc13 with every block drawn, was
+green. The spec check of `signoff/umatrim.toml` (every block extracted) ended in SIGNOFF OPEN:
+24 of 25 items passed, and the refresh excursion (2.75 mV at ff against 2 mV) stands in
+`signoff/pending` with five recorded attempts. Its four planted faults failed their targets.
+The configurations of the drawn core, comparator, buffer and bias, each with its rows on the
+block alone and a planted layout fault, ended in SIGNOFF PASS.
 
 ![Write pattern at tt](doc/write_tt.png)
 
 The plot is drawn by `doc/plot_write.py` from the tt record of that CI run, and the layout
-picture by `make layout-png` (`layout/plot_layout.py`) from the GDS.
+pictures by `make layout-png` (`layout/plot_layout.py`) from the GDS.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -71,8 +74,8 @@ everything that failed stands in `signoff/pending`.
 | Command | Does |
 |---|---|
 | `make demo` | writes the pattern at tt and prints each target, its read-back and its phase times |
-| `make layout` | draws the core with `layout/umatrim_core.py` into `build/gds/umatrim_core.gds` |
-| `make layout-png` | redraws `doc/umatrim_core_layout.png` from that GDS |
+| `make layout` | draws the core, the comparator, the buffer and the bias, each with its own script in `layout/`, into `build/gds/NAME.gds` |
+| `make layout-png` | redraws each block's picture, `doc/NAME_layout.png`, from its GDS |
 | `make flow` | runs the sequencer through the OpenROAD flow into `build/flow` and writes its routed netlist on the kit's cells to `build/flow/umatrim_seq.spice` |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make sweeps` | the design-review runs (write-source rates, reset, comparator and buffer common-mode sweeps, the comparator's wake and the kick of its cmp_on edges), printed to `doc/results` |
@@ -93,7 +96,7 @@ the flow, and runs
 
 | Path | Contents |
 |---|---|
-| `layout/` | the core's layout script and the script that draws its picture |
+| `layout/` | one layout script a block, the drawing helpers that they share (`draw.py`), and the script that draws a block's picture |
 | `spice/` | one block a file: `bias`, `hold_cell`, `write_source`, `umatrim_core`, `comparator`, `buffer`, and the analog top `umatrim` with the write-control and pin kit gates |
 | `rtl/umatrim_seq.sv` | the write sequencer, run inside ngspice by d_cosim |
 | `tb/` | the sequencer's testbench with its behavioural model of the analog, its reset test, and `run.sh`, which runs both for the `logic` bench |
@@ -101,43 +104,43 @@ the flow, and runs
 | `benches/` | plain ngspice decks, one a bench |
 | `measure/` | the post-processors that turn the system benches' records into figures, the netlist replay and the flow bench's reader |
 | `tests/` | unit tests of the measurements and the model, and the planted faults in `tests/faults` |
-| `signoff/` | the locked limits, the two configurations and the pending list |
-| `sweeps/` | the configuration of the crossed corners, which CI does not run |
+| `signoff/` | the locked limits, the IP's configuration, one configuration a drawn block with its row on the block alone, and the pending list |
+| `sweeps/` | the configurations of the crossed corners and of the comparator's short wake bench, which CI does not run |
 | `model/` | the Python model, its block-bench decks and the `model` and `drift` command benches |
 | `doc/` | design review, design notes and the design-review results |
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit 75db6ed took 3535 s (59 minutes) on 8 cores, of which
-`make test` took 3304 s. The spec check of `signoff/umatrim.toml` took 2478 s, its four planted
-faults 780 s, and the drawn core's configuration under a minute. A `make crossed` run, a
-`make demo` on another clone at the lowest priority, and two comparator sweeps during the
-faults shared the machine for part of it.
-Summed over the run folders, the spec check spent 325 CPU-minutes and the faults 39:
+`.ci/run` on a fresh clone of commit 412bc13 took 3995 s (67 minutes) on 8 cores, of which
+`make test` took 3789 s. The spec check of `signoff/umatrim.toml` took 2831 s, its four planted
+faults 808 s, and the four blocks' own configurations about two minutes together. A `cmp_wake`
+sweep at the lowest priority shared the machine for most of it, and the run folders sum to 372
+minutes for the spec check and 43 for the faults (each run's first to last file, so waiting
+for a core counts too). The CI run of commit 07a082e, with the same benches on a quieter
+machine, took 1981 s in the spec check and 693 s in the faults, and its spec check's run
+folders sum to 260 CPU-minutes:
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| write (pattern 9.7 to 11.0 a corner, replay of the routed sequencer 15.4 to 19.9) | 5 | 143 |
-| low_trim | 30 | 35 |
-| mismatch | 30 | 34 |
-| refresh | 5 | 33 |
-| model | 5 | 21 |
-| supply | 5 | 15 |
-| droop | 5 | 14 |
-| startup | 10 | 12 |
-| held_tc | 5 | 10 |
-| target_kick | 5 | 6 |
-| the rest | 19 | 3 |
+| write (the pattern and the replay of the routed sequencer) | 5 | 114 |
+| low_trim | 30 | 31 |
+| mismatch | 30 | 28 |
+| refresh | 5 | 26 |
+| model | 5 | 20 |
+| supply | 5 | 12 |
+| droop | 5 | 9 |
+| held_tc | 5 | 7 |
+| target_kick | 5 | 5 |
+| startup | 10 | 3 |
+| the rest | 19 | 5 |
 
-The CI run of commit 47899e5 spent 3928 s in the same spec check, about 512 CPU-minutes. The
-benches' host now stops the clock in IDLE and DONE unless refresh_en is high, which took
-droop from about 680 s a corner to 164 s and removed most of the holds' cost (design notes,
-section System benches). The run is still over the 30 minutes on 8 cores that the project
+The CI run of commit 75db6ed, with the core alone drawn, spent 325 CPU-minutes and 2478 s in
+the same spec check. The start-up benches now sample a 4000th of their run rather than a
+20000th, which took them from 12 to 3 CPU-minutes. No other bench took longer on the
+extracted blocks than in that run, which shared the machine with other runs. The run is still over the 30 minutes on 8 cores that the project
 aims at, and over the 200 CPU-minutes that a 2-core machine can take within CI's limit. What
 is left is mostly the clocked time of the writes, at about 40 time points a clock cycle, and
-the replay of the routed sequencer, at about 8 s of CPU a cycle over 104 to 151 cycles a
-corner. The CPU-minutes in earlier versions of this section do not compare with these: on
-this machine and under load, the write bench of commit 21c0f48 (before the hold mode) took
-1531 s at tt, against the 13 minutes given for it then.
+the replay of the routed sequencer, at about 8 s of CPU a cycle over 112 to 161 cycles a
+corner.
 `doc/results/times.txt` holds one timed run of each row bench at tt from the first cut, on
 the schematic, and has not been redone.

@@ -109,10 +109,10 @@ of the ripple refresh timer see every clock edge.
 
 | Quantity | Figure | Bench and source |
 |---|---|---|
-| Holding current at tt, in DONE with refresh_en high (own row, at most 10 uA) | 9.35 uA (8.97 analog, 0.38 sequencer) | `write`, extracted core and routed sequencer on transistors, CI run of commit 75db6ed |
-| Move of the held vout while vtarget steps 0.70 to 1.40 to 0.70 V (own row, at most 0.2 mV) | 0.026 mV at ff (0.018 to 0.026 over the corners) | `target_kick`, extracted core, same CI run (before the hold mode: 23.2 mV at tt) |
-| Largest excursion of vout from the target during a refresh from the held value (own row, at most 2 mV) | 2.89 mV at ff, 2.38 at fs, 2.31 at tt, 2.19 at sf, 1.81 at ss: not met, in `signoff/pending` | `refresh`, extracted core, same CI run |
-| Comparator valid after cmp_on rises, 0.5 mV and 2 mV from the trip | 1.03 us at ss (0.41 to 1.03 over the corners) | `cmp_wake`, schematic, `doc/results/cmp_wake.txt` |
+| Holding current at tt, in DONE with refresh_en high (own row, at most 10 uA) | 9.12 uA (8.75 analog, 0.38 sequencer) | `write`, extracted blocks and routed sequencer on transistors, CI run of commit 412bc13 |
+| Move of the held vout while vtarget steps 0.70 to 1.40 to 0.70 V (own row, at most 0.2 mV) | 0.089 mV at ff (0.080 to 0.089 over the corners) | `target_kick`, extracted blocks, same CI run (0.018 to 0.026 with the comparator as a schematic, 23.2 mV at tt before the hold mode) |
+| Largest excursion of vout from the target during a refresh from the held value (own row, at most 2 mV) | 2.75 mV at ff, 2.17 at fs, 2.05 at sf, 1.92 at tt, 1.59 at ss: not met at ff, fs and sf, in `signoff/pending` | `refresh`, extracted blocks, same CI run |
+| Comparator valid after cmp_on rises, 0.5 mV above the trip (at most 1.5 us) | 1.46 us at ss (0.49 to 1.46 over the corners) | `cmp_wake_short` (`sweeps/wake.toml`), extracted blocks, layout of commit 412bc13, `doc/results/cmp_wake_short.txt`; the full `cmp_wake` bench read 1.46 us at ss too (`doc/results/cmp_wake_drawn.txt`); schematic 0.41 to 1.03 us (`doc/results/cmp_wake.txt`) |
 
 The holding current at every corner, from the same CI run, is the write bench's analog current
 over the hold after the full-scale write, from 10 us after its done to a cycle ahead of the
@@ -122,11 +122,11 @@ the clock in the other holds.
 
 | Corner | Analog | Sequencer | Holding current |
 |---|---|---|---|
-| tt | 8.97 uA | 0.38 uA | 9.35 uA |
-| ss | 7.84 uA | 0.74 uA | 8.58 uA |
-| ff | 11.01 uA | 0.51 uA | 11.52 uA |
-| sf | 8.22 uA | 0.33 uA | 8.55 uA |
-| fs | 10.10 uA | 0.45 uA | 10.55 uA |
+| tt | 8.75 uA | 0.38 uA | 9.12 uA |
+| ss | 7.65 uA | 0.74 uA | 8.38 uA |
+| ff | 10.72 uA | 0.51 uA | 11.23 uA |
+| sf | 8.01 uA | 0.33 uA | 8.34 uA |
+| fs | 9.85 uA | 0.45 uA | 10.30 uA |
 
 The comparator's own current 10 us after cmp_on falls was 0.11 to 0.41 uA over the corners
 (`comparator` bench, schematic, commit ad428aa), and it keeps falling after that. A refresh every 1.02 ms adds its own charge on top of the holding current.
@@ -142,17 +142,17 @@ reads within 0.002 mV of the written value at tt, so the state carries the writt
 | Corner | Writing temperature | Held coefficient |
 |---|---|---|
 | tt | 27 C | +2.03 mV/K |
-| ss | 0 C | +2.02 mV/K |
+| ss | 0 C | +2.03 mV/K |
 | ff | 70 C | +2.01 mV/K |
-| sf | 0 C | +2.04 mV/K |
-| fs | 70 C | +1.99 mV/K |
+| sf | 0 C | +2.05 mV/K |
+| fs | 70 C | +2.00 mV/K |
 
-These are stretch figures against 0.2 mV/K (the CI run of commit 75db6ed, whole IP, extracted
-core). A held value therefore moves by 2 mV for about a degree of temperature change, and at
+These are stretch figures against 0.2 mV/K (the CI run of commit 412bc13, whole IP, every
+block extracted). A held value therefore moves by 2 mV for about a degree of temperature change, and at
 a steady 70 C fg's leakage moves it by 0.53 to 0.68 mV in 1 ms (`drift`, model, same run), so
 it stays within 2 mV of the written value for about 3 ms without refresh at 70 C. At 27 C the
 leakage moves it by 0.016 to 0.022 mV in 1 ms (`signoff sim signoff/umatrim.toml drift --corner
-tt,ss,ff,sf,fs --at temp=27`, model), so at a steady 27 C it stays within 2 mV for about 90 ms,
+tt,ss,ff,sf,fs --at temp=27` on commit 75db6ed, model with the core extracted), so at a steady 27 C it stays within 2 mV for about 90 ms,
 and a change of temperature moves it sooner. Refresh is therefore part of normal service: with refresh_en high the
 timer rewrites the value every 1.02 ms. A refresh writes vout back to vtarget as it then is,
 which gives up the VDD tracking of the held charge (see the ports), so a host that wants both
@@ -160,73 +160,81 @@ gives a VDD-referenced target.
 
 ## Performance
 
-The figures come from `.ci/run` on a fresh clone of commit 75db6ed, which ran `signoff run`
+The figures come from `.ci/run` on a fresh clone of commit 412bc13, which ran `signoff run`
 on `signoff/umatrim.toml` at the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high R and C), ff
-(1.98 V, 70 C, low R and C), sf (1.62 V, 0 C) and fs (1.98 V, 70 C), and on
-`signoff/umatrim_core.toml`. The spec check of `signoff/umatrim.toml` ended in SIGNOFF OPEN:
-24 of 25 items passed, and the refresh excursion, the one miss, is listed in `signoff/pending`.
-"Extracted core" means the core's extracted netlist (capacitance only) with the bias,
-comparator, buffer and kit gates as schematics with estimated wire loads. The write error and
-the current while writing moved little from the design before the hold mode (1.01 mV at sf and
-18.76 uA at tt in the CI run of commit 7aa6384).
+(1.98 V, 70 C, low R and C), sf (1.62 V, 0 C) and fs (1.98 V, 70 C), and on the four blocks'
+own configurations. The spec check of `signoff/umatrim.toml` ended in SIGNOFF OPEN: 24 of 25
+items passed, and the refresh excursion, the one miss, is listed in `signoff/pending`.
+"Extracted blocks" means the extracted netlists (capacitance only) of the core, the
+comparator, the buffer and the bias, with the kit gates as the kit's transistor netlists and
+the wiring between the blocks as the analog top's estimated loads (see Drawn blocks). signoff
+labels these rows "on the schematic" in its table because the kit gates run from their
+netlists. The CI run of commit 75db6ed, with the core alone drawn, is given beside a figure
+where the drawing moved it.
 
 | Row | Limit | Figure | Worst corner | Bench | Source and run |
 |---|---|---|---|---|---|
-| Pattern writes that fail (9 writes, 0.70 to 1.40 V and back) | 0 | 0 | every corner | `write` | extracted core, CI |
-| Systematic write error over 0.7 to 1.4 V | at most 2 mV | 1.09 mV (0.75 to 1.09 over the corners) | sf | `write` | extracted core, CI |
-| Write-error sigma, 30 fixed-seed samples | at most 3 mV | 1.35 mV | tt | `mismatch` | extracted core, CI |
-| Full-scale write from reset | at most 40 us | 28.0 us (16.5 to 28.0) | ss | `write` | extracted core, CI |
-| Droop over 100 us at 70 C | at most 2 mV | 0.068 mV | ff | `droop` | extracted core, CI |
-| Change in VDD minus the output per change in VDD | at most -40 dB | -64.3 dB | ss | `supply` | extracted core, CI |
-| Supply current while writing, tt | at most 20 uA | 18.98 uA (15.89 analog, 3.09 sequencer) | tt | `write` | extracted core and routed sequencer on transistors, CI |
-| Buffer phase margin into 5 pF | at least 55 deg | 61.8 deg | ff | `buffer` | schematic, CI |
-| Hold-cell loop phase margin | at least 45 deg | 78.3 deg | fs | `hold` | extracted core, CI |
-| Bias settling after the supply ramp | at most 10 us | 1.19 us | sf, 1 us ramp | `startup` | schematic, loaded by the blocks, CI |
-| Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 5.20 uV, an estimate from .noise | tt | `noise` | extracted core, CI |
-| Model against transistors on write error | at most 1 mV | 0.218 mV | sf | `model` | model against extracted-core writes, CI (and `make model-report`) |
-| Droop over 1 ms at 70 C (stretch) | at most 5 mV | 0.683 mV | ff | `drift` | model, leakage from the extracted core, CI (and `make model-report`) |
+| Pattern writes that fail (9 writes, 0.70 to 1.40 V and back) | 0 | 0 | every corner | `write` | extracted blocks, CI |
+| Systematic write error over 0.7 to 1.4 V | at most 2 mV | 1.27 mV (0.86 to 1.27 over the corners; 1.09 with the core alone drawn) | sf | `write` | extracted blocks, CI |
+| Write-error sigma, 30 fixed-seed samples | at most 3 mV | 1.66 mV (1.35 with the core alone drawn) | tt | `mismatch` | extracted blocks, CI |
+| Full-scale write from reset | at most 40 us | 30.5 us (18.8 to 30.5) | ss | `write` | extracted blocks, CI |
+| Droop over 100 us at 70 C | at most 2 mV | 0.066 mV | ff | `droop` | extracted blocks, CI |
+| Change in VDD minus the output per change in VDD | at most -40 dB | -64.6 dB | ss | `supply` | extracted blocks, CI |
+| Supply current while writing, tt | at most 20 uA | 18.11 uA (15.03 analog, 3.08 sequencer) | tt | `write` | extracted blocks and routed sequencer on transistors, CI |
+| Buffer phase margin into 5 pF | at least 55 deg | 60.7 deg (61.8 with the core alone drawn) | ff | `buffer` | extracted blocks, CI |
+| Hold-cell loop phase margin | at least 45 deg | 78.6 deg | fs | `hold` | extracted blocks, CI |
+| Bias settling after the supply ramp | at most 10 us | 1.24 us | ss, 1 us ramp | `startup` | extracted blocks, CI |
+| Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 5.30 uV, an estimate from .noise | tt | `noise` | extracted blocks, CI |
+| Model against transistors on write error | at most 1 mV | 0.146 mV | ss | `model` | model against writes on the extracted blocks, CI |
+| Droop over 1 ms at 70 C (stretch) | at most 5 mV | 0.683 mV | ff | `drift` | model, leakage from the extracted core, CI |
 | Sequencer testbench failures | 0 | 0 of 1606 checks | | `logic` | RTL, CI |
 | Unknown sequencer outputs after reset | 0 | 0 | | `logic` | RTL in Icarus, CI |
 | Routing and DRC violations of the sequencer | 0 | 0 | | `flow` | OpenROAD flow, CI |
 | Worst setup slack, slow and fast, 5% derate | at least 0 | 18.78 ns | slow | `flow` | OpenSTA on the routed netlist, CI |
 | Worst hold slack, slow and fast, 5% derate | at least 0 | 0.030 ns | fast | `flow` | OpenSTA on the routed netlist, CI |
-| Routed sequencer against its RTL on transistors (own row) | 0 cycles | 0, over 104 to 151 cycles a corner | every corner | `write` | routed netlist on transistors, CI |
-| Error after a refresh that follows a 100 mV supply step (own row) | at most 2 mV | 0.938 mV (0.658 to 0.938) | ff | `refresh` | extracted core, CI |
-| RESET entered during that refresh (own row) | 0 | 0 | every corner | `refresh` | extracted core, CI |
-| Low trim after a supply fall, 30 samples (own row) | at most -40 dB | -46.9 dB | tt, sample 9 | `low_trim` | extracted core, CI |
-| Holding current in DONE with refresh on (own row) | at most 10 uA | 9.35 uA | tt | `write` | extracted core and routed sequencer on transistors, CI |
-| Move of the held vout during target steps (own row) | at most 0.2 mV | 0.026 mV | ff | `target_kick` | extracted core, CI |
-| Excursion of vout during a refresh from the held value (own row) | at most 2 mV | 2.89 mV, not met | ff | `refresh` | extracted core, CI |
-| Buffer phase margin at sf, 1.98 V, 70 C (own row) | at least 55 deg | 66.5 deg | sf | `buffer` | schematic, CI |
-| Held value's temperature coefficient (own stretch row) | at most 0.2 mV/K | 2.04 mV/K, not met | sf | `held_tc` | extracted core, CI |
+| Routed sequencer against its RTL on transistors (own row) | 0 cycles | 0, over 112 to 161 cycles a corner | every corner | `write` | routed netlist on transistors, CI |
+| Error after a refresh that follows a 100 mV supply step (own row) | at most 2 mV | 1.13 mV (0.80 to 1.13) | ff | `refresh` | extracted blocks, CI |
+| RESET entered during that refresh (own row) | 0 | 0 | every corner | `refresh` | extracted blocks, CI |
+| Low trim after a supply fall, 30 samples (own row) | at most -40 dB | -45.1 dB | tt, sample 26 | `low_trim` | extracted blocks, CI |
+| Holding current in DONE with refresh on (own row) | at most 10 uA | 9.12 uA | tt | `write` | extracted blocks and routed sequencer on transistors, CI |
+| Move of the held vout during target steps (own row) | at most 0.2 mV | 0.089 mV (0.026 with the core alone drawn) | ff | `target_kick` | extracted blocks, CI |
+| Excursion of vout during a refresh from the held value (own row) | at most 2 mV | 2.75 mV, not met (2.89 with the core alone drawn) | ff | `refresh` | extracted blocks, CI |
+| Buffer phase margin at sf, 1.98 V, 70 C (own row) | at least 55 deg | 65.5 deg (66.5 with the core alone drawn) | sf | `buffer` | extracted blocks, CI |
+| Held value's temperature coefficient (own stretch row) | at most 0.2 mV/K | 2.05 mV/K, not met | sf | `held_tc` | extracted blocks, CI |
 
-The drawn core's own configuration (`signoff/umatrim_core.toml`) passed DRC, LVS, extraction
-and its five rows on the core alone in the same run.
+The buffer's margin in the IP's `buffer` bench, the bias cell feeding it, was 65.0, 69.6,
+60.7, 66.3 and 63.6 degrees at tt, ss, ff, sf and fs and 65.5 at the crossing. The write-error
+sigma over the same 30 fixed seeds was 1.19 mV in the CI run of commit 07a082e and 1.65 mV
+in that of commit 10b760d, whose comparators differ from this one in the wiring of inp and inn
+and in the size of the wake capacitor. The four blocks' own
+configurations passed DRC, LVS, extraction, their rows and their planted faults in the same
+run.
 
 ## Supply current
 
-The write bench measures the analog current while busy on the extracted core, and replays the
-routed sequencer alone on the kit's transistors from the same record for its share. The split
-by block is from the block benches at tt (`signoff sim signoff/umatrim.toml comparator bias_op
-core_hold buffer --corner tt`, commit f34e83b).
+The write bench measures the analog current while busy on the extracted blocks, and replays
+the routed sequencer alone on the kit's transistors from the same record for its share. The
+split by block is from the block benches at tt, run at the commits named.
 
 | Part | Current at tt | Source |
 |---|---|---|
-| Bias | 1.48 uA | bias_op, schematic |
-| Hold cell, replica and write source | 2.07 uA | core_hold, extracted core |
-| Comparator | 5.29 uA (the larger of its two held states) | comparator bench, schematic |
-| Buffer | 5.41 uA | buffer bench, schematic |
-| Analog devices while writing | 15.89 uA | write bench at tt, CI |
-| Routed sequencer while busy | 3.09 uA | replay in the write bench at tt, CI |
-| Sum | 18.98 uA, against at most 20 uA | extracted core and routed sequencer on transistors, CI |
+| Bias | 1.44 uA | `bias_op`, schematic with the resistor segments, which the extracted bias matches (commit 17d664e) |
+| Hold cell, replica and write source | 2.07 uA | `core_hold`, extracted core (commit f34e83b) |
+| Comparator | 5.29 uA (the larger of its two held states) | `comparator` bench, schematic (commit f34e83b) |
+| Buffer | 5.28 uA | the IP's `buffer` bench, extracted blocks, CI run of commit 412bc13 |
+| Analog devices while writing | 15.03 uA | write bench at tt, extracted blocks, same CI run |
+| Routed sequencer while busy | 3.08 uA | replay in the write bench at tt, same CI run |
+| Sum | 18.11 uA, against at most 20 uA | extracted blocks and routed sequencer on transistors, same CI run |
 
-At the other corners, where the specification holds no current, the same run (extracted core
-and routed sequencer on transistors) read 15.7 uA at ss and 16.5 uA at sf, 22.2 uA at fs and
-24.1 uA at ff (1.98 V, 70 C), with the sequencer's share from 2.65 to 3.82 uA. The block
-split above is from before the hold mode, when the comparator ran between writes too. The
-analog current while writing is now 1.61 uA above the 14.28 uA of the CI run of commit
-7aa6384 at tt (extracted core), and the comparator now wakes at the start of every write,
-which costs charge (`cmp_kick`).
+At the other corners, where the specification holds no current, the same run read 15.1 uA at
+ss and 15.8 uA at sf, 21.3 uA at fs and 23.4 uA at ff (1.98 V, 70 C), with the sequencer's
+share from 2.64 to 3.79 uA. The analog current while writing at tt fell from 15.89 uA with the
+core alone drawn (CI run of commit 75db6ed) to 15.03 uA. It was 14.66 uA with the comparator's
+first wake capacitor of 4 x 4 um (CI run of commit 10b760d), so the wake kick of the 8 x 4 um
+capacitor costs about 0.37 uA while writing. The drawn bias's I_B is 3% below its
+schematic's before the resistors were drawn as segments (design notes, Block layouts), which
+lowers every current in the IP by as much. The rest of the change has not been split by block,
+and the comparator's figure above is from before the hold mode.
 
 As a cross-check, `make power` replays the tt record's inputs on the routed netlist in Icarus
 and reads OpenSTA's power report with the typical Liberty over the busy intervals, a
@@ -240,7 +248,8 @@ transistors drew in that run's replay, and the row is judged on the transistor f
 The model bench measures each term of the write error from short block benches at the same
 corner and compares their sum with three writes of the whole IP on transistors. The table is
 from `make model-report` on commit f34e83b (model, the core extracted and the other blocks
-schematic, errors in mV).
+schematic, errors in mV). It has not been rerun with every block drawn. The `model` bench of
+the CI run of commit 412bc13 agrees with the writes on the extracted blocks within 0.146 mV.
 
 | Corner | Target (V) | Offset | Comparator lag | Buffer lag | Recovery | Pedestal | Model | Transistors |
 |---|---|---|---|---|---|---|---|---|
@@ -275,28 +284,115 @@ drift between refreshes under a millivolt.
 
 ![Model drift records at 70 C](model_drift.png)
 
+## Drawn blocks
+
+Every block is drawn by its own klayout.db script on a few shared drawing helpers
+(`layout/draw.py`), and `make layout` builds the GDS. Each block also has a configuration of
+its own in `signoff/`, which runs DRC (KLayout and Magic), LVS, capacitance extraction and one
+row on the drawn block alone. Its bench feeds the bias from bench current sources into kit
+diodes sized like the bias cell's outputs, and loads the block with the input devices of the
+next stage. The bench current follows the bias cell's law, I_B = n UT ln4 / R on a res_high_po
+of W = 0.35 um and L = 94 um, calibrated to the drawn bias's 0.481 uA at tt.
+
+| Block | SPICE | GDS by script | Extracted netlist | Model | Own configuration |
+|---|---|---|---|---|---|
+| umatrim_core | `spice/umatrim_core.spice`, `hold_cell.spice`, `write_source.spice` | `layout/umatrim_core.py` | `build/signoff/umatrim_core/netlists/umatrim_core.spice` | hold, pedestal, recovery, tracking and leakage terms | `signoff/umatrim_core.toml` |
+| comparator | `spice/comparator.spice` | `layout/comparator.py` | `build/signoff/comparator/netlists/comparator.spice` | offset and lag terms | `signoff/comparator.toml` |
+| buffer | `spice/buffer.spice` | `layout/buffer.py` | `build/signoff/buffer/netlists/buffer.spice` | lag term | `signoff/buffer.toml` |
+| bias | `spice/bias.spice` | `layout/bias.py` | `build/signoff/bias/netlists/bias.spice` | none (its current enters every block bench) | `signoff/bias.toml` |
+
+The extracted netlists are made by signoff from the GDS at each run and are not committed. In
+the IP's configuration every block carries its layout, so every figure of this datasheet that
+is marked "extracted blocks" ran on all four extracted netlists
+(`build/signoff/umatrim/netlists/`, each headed "extracted by Magic"), with the kit gates as
+the kit's transistor netlists and the wiring between the blocks as the estimated loads of the
+analog top (`spice/umatrim.spice`).
+
+Matching:
+
+- The comparator's input pair is a common-centroid cross-quad of 10 um fingers. Its 14
+  folding-source stacks alternate by side in pairs between the local diode's stacks, with
+  dummy columns at the ends, and the first-stage loads sit side by side.
+- The buffer's lvt pair is four fingers a side (A A B B B B A A) and its pfet pair a
+  common-centroid B A A B in a well of its own on ptail. The folding sources are A B B A
+  between dummies. The two loads are one finger each on a shared source, mirrored rather than
+  interdigitated, because a split would take them to W = 0.5 um. The Miller MIM has its
+  bottom plate on out.
+- The bias's K = 4 bank stands around its unit device in a 2-1-2 row with dummies, and both
+  resistors are 23.5 um segments of one row with a dummy at each end (xr1 four segments,
+  xr2 twenty-two).
+
+The rows on the blocks alone, from `.ci/run` on a fresh clone of commit 412bc13 (extracted),
+beside the same benches on the schematics without wire loads (`doc/results/blocks_schematic.txt`):
+
+| Block and row | Limit | Corner | Schematic | Drawn |
+|---|---|---|---|---|
+| Comparator trip error on a 3.8 mV/us ramp, worst of 0.70, 1.05 and 1.40 V | -2 to 2 mV | tt | -0.363 | -0.575 |
+| | | ss | -0.493 | -0.749 |
+| | | ff | +0.295 | +0.477 |
+| | | sf | -0.419 | -0.664 |
+| | | fs | -0.325 | -0.527 |
+| Buffer phase margin into 5 pF and the comparator's input pair | at least 55 deg | tt | 67.5 | 65.4 |
+| | | ss | 71.9 | 69.9 |
+| | | ff | 63.2 | 61.0 |
+| | | sf | 68.8 | 66.8 |
+| | | fs | 66.0 | 63.7 |
+| | | sf, 1.98 V, 70 C (own row) | 67.9 | 65.7 |
+| Bias settling after a 1 us supply ramp (0 after 1 ms) | at most 10 us | tt | 1.00 | 1.05 |
+| | | ss | 1.04 | 1.09 |
+| | | ff | 1.04 | 1.09 |
+| | | sf | 1.05 | 1.10 |
+| | | fs | 0.98 | 1.04 |
+
+3.8 mV/us is the fastest fine rate over the corners (3.75 mV/us fine up at ff, `make sweeps`,
+`doc/results/rates.txt`). The drawn comparator's lag on that ramp is about 118 ns at tt
+against 70 ns on its schematic, mostly from the wiring on its later stages' nodes, which is
+above the 100 ns of the plan's budget and within the row. Each configuration also carries a
+planted layout fault that LVS must catch (the comparator's cross-quad half with its gates on
+the wrong input, the buffer's pfet pair well merged with VDD's) or that fails the row (the
+bias's start-up injector drawn without its drain riser), and all three were caught.
+
+In the IP, the figures that the drawing is for moved as follows (30 fixed seeds at tt for the
+sigma, the IP's `buffer` bench for the margins):
+
+| Figure | Core alone drawn (CI run of commit 75db6ed) | Every block drawn (CI run of commit 412bc13) |
+|---|---|---|
+| Write-error sigma | 1.35 mV | 1.66 mV (1.19 and 1.65 mV in the CI runs of commits 07a082e and 10b760d) |
+| Buffer phase margin, worst of the five corners | 61.8 deg at ff | 60.7 deg at ff |
+| Buffer phase margin at sf, 1.98 V, 70 C | 66.5 deg | 65.5 deg |
+| Move of the held vout on target steps | 0.026 mV | 0.089 mV |
+
+The comparator of commit 07a082e differs from the final one in the wiring of inp and inn, which
+had coupled them by 3.1 fF and moved the held vout by 0.43 mV on a target step (design
+notes, Block layouts). The drawn comparator also woke more slowly than its schematic, 1.91 us
+after cmp_on rose at ss against the 1.5 us that a refresh's DECIDE needs (0.41 to 1.03 us on
+the schematic), because its wiring shrank the kick of the wake capacitor. That capacitor is
+now 8 x 4 um, which gives 1.46 us at ss and moves the refresh excursion at ff up by about
+0.3 mV (design notes, Block layouts).
+
 ## Area
 
-The drawn core measures 36.5 um by 68.2 um (2490 um2), of which Ci takes about 33 um by
-33 um. The other blocks are not drawn. `doc/estimate_area.py` scales their gate area by the
-drawn core's ratio of laid-out area to gate area, adds the MIM plates and resistor bodies, and
-takes the sequencer from the flow's placed area:
+| Block | Drawn size | Area | Wiring capacitance (extracted) |
+|---|---|---|---|
+| umatrim_core | 36.5 x 68.2 um | 2490 um2 | 294 fF |
+| comparator | 67.8 x 76.3 um | 5177 um2 | 431 fF |
+| buffer | 54.5 x 59.5 um | 3243 um2 | 235 fF |
+| bias | 23.8 x 60.8 um | 1447 um2 | 76 fF |
 
-```
-# made by doc/estimate_area.py: MOS gate area times 4.95 (the drawn core's ratio), MIM plates with 1 um margins, resistor bodies at 3 widths a pitch, the sequencer's die from the OpenROAD flow
-umatrim_core (drawn)             2489 um2
-buffer                           3902 um2
-comparator                       3486 um2
-bias                             1382 um2
-sequencer (flow's die)           5567 um2
-whole IP                        16827 um2 (about 130 um square)
-```
-
-The hold mode added about 0.8 pF of MIM to the comparator (its 0.5 pF tail capacitor, the
-slow node's 0.25 pF and the wake kick's 35 fF), and the sequencer's die is that of the hold-mode
-flow, 74.6 um square.
+Ci takes about 33 um by 33 um of the core. With the sequencer's die from the OpenROAD flow
+(74.6 um square) the blocks take 17923 um2. The wiring between them is not drawn yet, so
+`doc/estimate_area.py` adds a quarter of that for it and estimates the whole IP at about
+22400 um2, about 150 um square (`doc/results/area.txt`). The drawn comparator is larger than
+the 3486 um2 scaled from the core's gate area, because its devices stand in rows with
+wiring channels between them.
 
 ![Core layout](umatrim_core_layout.png)
+
+![Comparator layout](comparator_layout.png)
+
+![Buffer layout](buffer_layout.png)
+
+![Bias layout](bias_layout.png)
 
 ## Deviations from the plan
 

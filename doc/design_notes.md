@@ -103,6 +103,15 @@ on each block's own configuration.
   07a082e, extracted blocks). A vss track now runs between them in both channels and the two
   risers stand left of the pair with the vss riser between them, which gives 0.47 fF and
   0.084 to 0.089 mV at tt and ff (`signoff sim signoff/umatrim.toml target_kick --corner ff,tt`).
+- **The drawn comparator woke in 1.91 us at ss,** against 1.5 us (`cmp_wake`, extracted
+  blocks, commit 63357b7; 1.56 us at sf, 1.20 at tt). The extraction put 8.5 fF of wiring on
+  the wake node against the 2 fF estimated, which shrank the kick from the 35 fF wake capacitor,
+  and 27 to 29 fF on tref and plocal. The wake capacitor is now 8 x 4 um (about 70 fF), which
+  gave 1.46 us at ss, 1.18 at sf, 0.82 at tt, 0.59 at ff and 0.49 at fs (`cmp_wake_short`,
+  which holds the input 0.5 mV above the trip, the case that set every figure above, and
+  skips the slow trip search). An 11 x 4 um
+  capacitor gave 1.28 us at ss, but it moved the refresh excursion at ff from 2.45 to 3.28 mV,
+  where 8 x 4 um gives 2.75 mV (`refresh` at ff and sf, extracted blocks).
 - **A computed track assignment.** The first script gave each channel's tracks by a left-edge
   assignment over the nets. The channels now follow a written track plan and fixed riser
   positions, which gave the same GDS.

@@ -62,3 +62,23 @@ bias) with the extracted core, from `signoff sim signoff/umatrim.toml refresh --
 - Reading: the tail capacitor trades this row against the current while writing, so the
   wake needs another way to hold the tail, for example a tail that is precharged near its
   working level rather than at VDD.
+
+## With every block drawn
+
+Not an attempt on this row: the comparator, the buffer and the bias were drawn, and the
+comparator's wake capacitor was then sized for its wake time. The figures are on the extracted
+blocks.
+
+- Drawn with the 4 x 4 um wake capacitor (CI run of commit 10b760d): 2.45 mV at ff, 2.09 at
+  sf, 1.93 at fs, 1.89 at tt and 1.58 at ss. The drawn wiring slowed the wake, which softened
+  its kick, but the comparator then woke in 1.91 us at ss against the 1.5 us that a refresh's
+  DECIDE needs.
+- With an 11 x 4 um wake capacitor: 3.28 mV at ff and 2.12 at sf (`signoff sim
+  signoff/umatrim.toml refresh --corner ff,sf --samples 0`).
+- With the 8 x 4 um wake capacitor that the comparator keeps: 2.75 mV at ff and 2.05 at sf in
+  the same run. The CI run of commit 412bc13 read 2.75 mV at ff, 2.17 at fs, 2.05 at sf, 1.92
+  at tt and 1.59 at ss.
+- Reading: the wake time and this row pull the wake kick in opposite directions, so the kick
+  has to become gentler where the devices are fast (ff) and stronger where they are slow (ss),
+  for example a kick that stops at tref's level by a faster end device, rather than a larger or
+  smaller capacitor.
