@@ -10,16 +10,6 @@ RUN = 0.2  # metal2 signal runs
 begin("buffer")
 
 
-def row(x, y, gates, implant, align="bottom", bare=()):
-    """A strip with its implant; returns its gate spans and contacts."""
-    spans, contacts = strip(x, y, gates, align, bare)
-    width = sum(length for length, _ in gates) + SD * (len(gates) + 1)
-    tall = max(w for _, w in gates)
-    bottom, top = (y, y + tall) if align == "bottom" else (y - tall, y)
-    rect(implant, x - 0.125, bottom - 0.125, x + width + 0.125, top + 0.125)
-    return spans, contacts
-
-
 def bar(spans, y):
     """Joins the gates in spans with a poly bar centred at y."""
     for x1, x2, bottom, top in spans:
@@ -51,7 +41,7 @@ def drop(x, y1, y2, width=0.23):
 # CASCODES, LOADS AND NULLING DEVICE
 # zero | xnull | first | xcaslp | firstb | xloadp | vss | xloadn | foldb | xcasln | fold, with the
 # inner nodes left bare, so that first and fold are each one diffusion.
-combo, combo_terminals = row(-1.51, 0, [(1.05, 0.45), (1, 8), (6, 1), (6, 1), (1, 8)], NSDM, bare=(2, 4))
+combo, combo_terminals = strip(-1.51, 0, [(1.05, 0.45), (1, 8), (6, 1), (6, 1), (1, 8)], "bottom", (2, 4), NSDM)
 FIRST_X, FOLD_X = combo_terminals[1][0], combo_terminals[5][0]
 LINK_Y = 7.8  # top of first and fold in the NMOS cascodes
 end(combo_terminals[1], LINK_Y)
@@ -85,7 +75,7 @@ stack(ZERO_X, 0.225, 3)
 via3(ZERO_X, 0.225)
 
 # NULLING DIODE
-diode, diode_terminals = row(-2.1, 2.0, [(1, 1)], NSDM)
+diode, diode_terminals = strip(-2.1, 2.0, [(1, 1)], "bottom", implant=NSDM)
 gate_contact(-1.14, 3.335)
 rect(POLY, diode[0][0], 3.0, diode[0][1], 3.5)
 rect(LI, -1.225, 3.17, -0.325, 3.5)
@@ -109,7 +99,7 @@ wire(MET2, [(VSS_LINK_X, VSS_JOG_Y), (22.5, VSS_JOG_Y)], 0.3)
 # NMOS INPUT PAIR
 # A A B B B B A A with A = xinp, B = xinn: drains dp and dn, sources on tail.
 PAIR_TOP = -2.6
-pair, pair_terminals = row(2.08, PAIR_TOP, [(1, 12)] * 8, NSDM, align="top")
+pair, pair_terminals = strip(2.08, PAIR_TOP, [(1, 12)] * 8, implant=NSDM)
 rect(LVTN, pair[0][0] - 0.18, PAIR_TOP - 12.18, pair[7][1] + 0.18, PAIR_TOP + 0.18)
 for x in (1.0, 14.3):  # dummy poly beyond each end
     rect(POLY, x, PAIR_TOP - 12.13, x + 1, PAIR_TOP + 0.13)
@@ -135,8 +125,8 @@ wire(MET2, [(7.42, INN_Y), (INN_X, INN_Y)], RUN)
 
 # PMOS CASCODES
 PMOS_Y = 9.5
-casp, casp_terminals = row(-0.96, PMOS_Y, [(0.5, 4)], PSDM)
-casn, casn_terminals = row(15.84, PMOS_Y, [(0.5, 4)], PSDM)
+casp, casp_terminals = strip(-0.96, PMOS_Y, [(0.5, 4)], "bottom", implant=PSDM)
+casn, casn_terminals = strip(15.84, PMOS_Y, [(0.5, 4)], "bottom", implant=PSDM)
 PCAS_Y = PMOS_Y + 4 + 0.335
 for span in (casp[0], casn[0]):
     x = (span[0] + span[1]) / 2
@@ -155,7 +145,7 @@ for contact, net_x in ((casp_terminals[0], DP_X), (casn_terminals[1], DN_X)):
 
 # PMOS INPUT PAIR
 # fold | B A A B | fold with A = xpinp, B = xpinn, in an n-well of its own on ptail.
-ppair, ppair_terminals = row(3.0, PMOS_Y, [(2, 8)] * 4, PSDM)
+ppair, ppair_terminals = strip(3.0, PMOS_Y, [(2, 8)] * 4, "bottom", implant=PSDM)
 PINP_Y, PINN_Y = PMOS_Y + 8 + BAR, PMOS_Y - BAR
 bar([ppair[1], ppair[2]], PINP_Y)
 gate_contact(6.92, PINP_Y)
@@ -186,7 +176,7 @@ for index in (0, 4):
     drop(x, top, LOAD_Y)
 
 # PMOS TAIL
-ptail, ptail_terminals = row(15.6, 16.0, [(2, 1.5)], PSDM)
+ptail, ptail_terminals = strip(15.6, 16.0, [(2, 1.5)], "bottom", implant=PSDM)
 PBIAS_X = 17.06
 rect(POLY, ptail[0][0], 17.5, ptail[0][1], 17.835)
 gate_contact(PBIAS_X, 17.835)
@@ -203,7 +193,7 @@ mcon(PTAIL_VDD_X, 15.2)
 # FOLDING SOURCES
 # dp | A B B A | dp with A = xsrcp, B = xsrcn, sources on vdd between them.
 SOURCE_Y = 22.6
-sources, source_terminals = row(-9.0, SOURCE_Y, [(8, 12.5)] * 4, PSDM)
+sources, source_terminals = strip(-9.0, SOURCE_Y, [(8, 12.5)] * 4, "bottom", implant=PSDM)
 PBIAS_Y = SOURCE_Y - BAR
 bar(sources, PBIAS_Y)
 gate_contact(PBIAS_X, PBIAS_Y)
@@ -256,7 +246,7 @@ wire(MET1, [(22.5, -10.6), (22.5, VSS_Y)], 0.3)
 # at ff. Its gate reaches first at the foot of the NMOS cascode, and its drain drops to the
 # capacitor's plate.
 DRIVE_Y = 1.5
-drive, drive_terminals = row(-6.8, DRIVE_Y, [(0.5, 18.3)], PSDM)
+drive, drive_terminals = strip(-6.8, DRIVE_Y, [(0.5, 18.3)], "bottom", implant=PSDM)
 DRIVE_GATE_Y = DRIVE_Y - 0.335
 rect(POLY, drive[0][0], DRIVE_GATE_Y, drive[0][1], DRIVE_Y)
 gate_contact(-6.09, DRIVE_GATE_Y)
@@ -281,7 +271,7 @@ rect(MET1, -9.3, LEFT_TAP_Y - 0.15, -4.2, LEFT_TAP_Y + 0.15)
 wire(MET1, [(-6.57, LEFT_TAP_Y), (-6.57, VDD_Y)], 0.3)
 
 # NULLING GATE BIAS
-null_source, null_source_terminals = row(-9.2, PMOS_Y, [(0.5, 1.6)], PSDM)
+null_source, null_source_terminals = strip(-9.2, PMOS_Y, [(0.5, 1.6)], "bottom", implant=PSDM)
 rect(POLY, null_source[0][0], PMOS_Y + 1.6, null_source[0][1], PMOS_Y + 1.6 + 0.335)
 gate_contact(-8.49, PMOS_Y + 1.935)
 stack(-8.49, PMOS_Y + 1.935, 2)
@@ -311,7 +301,7 @@ drop(PTAIL_VDD_X, 15.2, VDD_Y)
 # xsink. xsink lies across, in one finger as in the schematic: two fingers of 5.5 um drew about 2%
 # less supply current and simulated 0.3 deg less margin at ff.
 BOTTOM_TOP = -18.0
-mirrors, mirror_terminals = row(-1.0, BOTTOM_TOP, [(8, 2), (2, 2.5)], NSDM, align="top")
+mirrors, mirror_terminals = strip(-1.0, BOTTOM_TOP, [(8, 2), (2, 2.5)], implant=NSDM)
 NBIAS_Y = BOTTOM_TOP + BAR
 bar(mirrors, NBIAS_Y)
 SINK_X, SINK_TOP = 11.0, -18.3

@@ -21,11 +21,11 @@ def devices(x, edge, parts, gates_to, contacts_to, gates_up=True, kind="n", lvt=
     (no pin); a gate is (L, W, net) or (L, W, net, ties), ties being contacts joined to it on li."""
     contacts, gates = parts[0::2], [(*gate, ())[:4] for gate in parts[1::2]]
     spans, terminals = strip(x, edge, [gate[:2] for gate in gates], align="top" if gates_up else "bottom",
-                             bare=[index for index, net in enumerate(contacts) if net is None])
+                             bare=[index for index, net in enumerate(contacts) if net is None],
+                             implant=PSDM if kind == "p" else NSDM)
     end = x + sum(gate[0] for gate in gates) + SD * len(contacts)
     width = max(gate[1] for gate in gates)
     low, high = (edge - width, edge) if gates_up else (edge, edge + width)
-    rect(PSDM if kind == "p" else NSDM, x - 0.125, low - 0.125, end + 0.125, high + 0.125)
     if lvt:
         rect(LVTN, x - 0.18, low - 0.18, end + 0.18, high + 0.18)
     for terminal, net in zip(terminals, contacts):

@@ -126,8 +126,9 @@ def mcon_column(x, y1, y2):
     rect(MET1, x - 0.115, rows[0] - 0.145, x + 0.115, rows[-1] + 0.145)
 
 
-def strip(x, y, gates, align="top", bare=()):
+def strip(x, y, gates, align="top", bare=(), implant=None):
     """A row of gates [(L, W)] on shared diffusion; returns gate spans and (x, li bottom, li top) of each contact.
+    An implant, where given, covers the whole strip by 0.125 um.
 
     Where two neighbouring gates differ in width the region between them steps down 0.14 um short of
     the narrower gate, and its contacts sit on the wide side.
@@ -162,6 +163,9 @@ def strip(x, y, gates, align="top", bare=()):
             rect(POLY, cursor, bottom - 0.13, cursor + length, top + 0.13)
             spans.append((cursor, cursor + length, bottom, top))
             cursor += length
+    if implant:
+        bottom, top = height(max(width for _, width in gates))
+        rect(implant, x - 0.125, bottom - 0.125, cursor + 0.125, top + 0.125)
     return spans, contacts
 
 
