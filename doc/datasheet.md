@@ -345,9 +345,10 @@ beside the same benches on the schematics without wire loads (`doc/results/block
 | | | fs | 0.98 | 1.04 |
 
 3.8 mV/us is the fastest fine rate over the corners (3.75 mV/us fine up at ff, `make sweeps`,
-`doc/results/rates.txt`). The drawn comparator's lag on that ramp is about 118 ns at tt
-against 70 ns on its schematic, mostly from the wiring on its later stages' nodes, which is
-above the 100 ns of the plan's budget and within the row. Each configuration also carries a
+`doc/results/rates.txt`). The drawn comparator's lag on that ramp is about 120 ns at tt
+(0.45 to 0.46 mV of trip error at 1.05 V in the table's run, extracted) against 73 ns on its
+schematic (0.27 to 0.28 mV, `doc/results/blocks_schematic.txt`), mostly from the wiring on its
+later stages' nodes, which is above the 100 ns of the plan's budget and within the row. Each configuration also carries a
 planted layout fault that LVS must catch (the comparator's cross-quad half with its gates on
 the wrong input, the buffer's pfet pair well merged with VDD's) or that fails the row (the
 bias's start-up injector drawn without its drain riser), and all three were caught.
@@ -371,6 +372,10 @@ now 8 x 4 um, which gives 1.46 us at ss and moves the refresh excursion at ff up
 0.3 mV (design notes, Block layouts).
 
 ## Area
+
+The sizes are the blocks' boundaries in the GDS (`doc/results/area.txt`, made by
+`doc/estimate_area.py`), and the wiring capacitance is each block's extracted figure in its own
+configuration, CI run of commit 412bc13.
 
 | Block | Drawn size | Area | Wiring capacitance (extracted) |
 |---|---|---|---|

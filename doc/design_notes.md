@@ -90,7 +90,7 @@ on each block's own configuration.
   second close pin joins the first on metal1.
 - **LU.2 and LU.3 in Magic.** Some diffusion lay more than 15 um from a tap. Each row has taps
   inside it and an n-tap runs across the stack tops.
-- **The drawn lag is about 118 ns at tt against 70 ns on the schematic** (1.05 V, 3.8 mV/us,
+- **The drawn lag is about 120 ns at tt against 73 ns on the schematic** (1.05 V, 3.8 mV/us,
   `comparator` bench of its own configuration), above the 100 ns of the budget. Removing the
   extracted capacitance group by group points at the wiring on gref, out1, out2 and gain,
   then at signal-to-signal coupling. A first floorplan gave -0.64 mV of trip error at tt and
@@ -112,6 +112,14 @@ on each block's own configuration.
   skips the slow trip search). An 11 x 4 um
   capacitor gave 1.28 us at ss, but it moved the refresh excursion at ff from 2.45 to 3.28 mV,
   where 8 x 4 um gives 2.75 mV (`refresh` at ff and sf, extracted blocks).
+- **The trip bench stopped on "timestep too small"** at the end of the falling ramp at 1.4 V
+  (schematic, tt), with cmp_on on an ideal source. cmp_on now comes through a kit buffer and the
+  transient stops at 11 us.
+- **cmp_wake took about 45 minutes a corner on the extracted comparator.** Its DC trip search
+  needs gmin stepping at every point there at tt too, as the schematic did at the ss
+  crossings. `cmp_wake_short` (`sweeps/wake.toml`) takes only the case that set the wake time,
+  0.5 mV above the target, and gives the same 1.46 us at ss in seconds. The cause in the
+  comparator is still not found.
 - **A computed track assignment.** The first script gave each channel's tracks by a left-edge
   assignment over the nets. The channels now follow a written track plan and fixed riser
   positions, which gave the same GDS.
