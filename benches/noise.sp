@@ -14,6 +14,8 @@ Xcomparator vdd 0 vout vtarget comp nbias pbias ncas vdd comparator
 Rdc fg out 1e15
 Cload vout 0 5p
 Vtarget vtarget 0 dc 1.05 ac 1
+* The held level that the estimate is meant for
+Vheld held 0 1.05
 
 * HOLD STATE CONTROLS
 Vlow low_source 0 0
@@ -28,6 +30,12 @@ Xcoarse_b coarse 0 0 vdd vdd coarse_b sky130_fd_sc_hd__inv_1
 Xreset_b reset 0 0 vdd vdd reset_b sky130_fd_sc_hd__inv_1
 
 .control
+* The operating point that .noise linearises about: out must sit at the held level.
+op
+let out_v = v(out)
+let level_error_mv = abs(v(out) - v(held)) * 1e3
+echo "out_v = $&out_v"
+echo "level_error_mv = $&level_error_mv"
 noise v(vout) Vtarget dec 20 10 100k 1
 setplot noise2
 let output_uv = onoise_total * 1e6
