@@ -1,6 +1,8 @@
 Umatrim output noise of the hold cell and buffer, an estimate from .noise
 * ngspice has no periodic noise analysis, so the hold state is taken as a DC point.
-* The 1e15 ohm path across Ci only sets that point, and its pole lies far below 10 Hz.
+* fg's junctions and gate leak more than any resistor across Ci could carry, so a servo sets
+* that point instead: it drives fg from out minus the held level through an inductor, which is
+* a short at DC and open at every analysis frequency (1e15 H is 6e16 ohm at 10 Hz).
 
 * SUPPLY
 Vsupply vdd 0 {vdd}
@@ -11,11 +13,17 @@ Xcore vdd 0 out fg vrep nbias pbias up up_b down down_b coarse coarse_b reset re
 + umatrim_core
 Xbuffer vdd 0 out vout vout nbias pbias ncas buffer
 Xcomparator vdd 0 vout vtarget comp nbias pbias ncas vdd comparator
-Rdc fg out 1e15
 Cload vout 0 5p
 Vtarget vtarget 0 dc 1.05 ac 1
+
+* DC SERVO ON FG
 * The held level that the estimate is meant for
 Vheld held 0 1.05
+* fgset = held + 1e3 (out - held) puts out within (V(fg) - 1.05 V)/1e3 of the held level, and
+* the servo's current into fg stays under 0.02% of Ci's at 10 Hz. A gain of 1e4 does not
+* converge to an operating point.
+Eservo fgset held out held 1e3
+Lservo fgset fg 1e15
 
 * HOLD STATE CONTROLS
 Vlow low_source 0 0

@@ -15,6 +15,7 @@ OUT_LEVELS = np.round(np.arange(0.70, 1.4001, 0.05), 3)   # stored range for lea
 FG_OFFSETS = (-0.02, -0.01, 0.0, 0.01, 0.02)               # fg against vrep, V
 AC_FREQUENCY = 1e3
 NOISE_BAND = (10.0, 1e5)
+NOISE_LEVEL_TOLERANCE = 5e-3   # out's largest distance from the held level in the noise deck, V
 COMP_EDGE = 15e-9        # comp's 10 to 90% rise when the ramp gives none, near its tt value
 
 
@@ -230,7 +231,11 @@ def model_bench(env):
     core = core_terms(load(env.folder / "core.txt", ["out", "fg", "vout", "up"]), env.vdd)
     core["comp_rise_s"] = edge
 
-    run("output_noise", decks.output_noise(env, *NOISE_BAND), env.folder)
+    found = run("output_noise", decks.output_noise(env, *NOISE_BAND), env.folder)
+    out_level, = need(found, ["noise_out_v"], "output_noise")
+    if abs(out_level - decks.NOISE_LEVEL) > NOISE_LEVEL_TOLERANCE:
+        raise SimulationError(f"output_noise.sp: out sits at {out_level:.4f} V, not at the held "
+                              f"level of {decks.NOISE_LEVEL:g} V, so its density is not the hold's")
     density = output_noise(env.folder / "output_noise.txt")
 
     values = {

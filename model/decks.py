@@ -10,6 +10,7 @@ RAMP_START = 1e-6                 # the op holds every block below its level unt
 RAMP_BELOW = 8e-3                 # the fine ramp starts this far below each level
 RAMP_ABOVE = 6e-3                 # and ends this far above it
 CONTROL_LOAD = "3f"               # estimated wire load of each write-control net, as in the IP
+NOISE_LEVEL = 1.05                # held level of the output-noise deck, V
 
 
 def _top(title, env):
@@ -289,8 +290,10 @@ wrdata ramp.txt {columns}
 def output_noise(env, low=10.0, high=1e5):
     """Output noise density of the hold cell and buffer in hold, from .noise."""
     return _top("Umatrim output noise density in hold, from .noise", env) + f"""
-* ngspice has no periodic noise analysis, so the hold state is taken as a DC point. The
-* 1e15 ohm path across Ci only sets that point, and its pole lies far below {low:g} Hz.
+* ngspice has no periodic noise analysis, so the hold state is taken as a DC point. fg's
+* junctions and gate leak more than any resistor across Ci could carry, so a servo sets that
+* point: fg follows held + 1e3 (out - held) through an inductor, a short at DC and open at every
+* analysis frequency (1e15 H is 6e16 ohm at {low:g} Hz). A gain of 1e4 does not converge.
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {{vdd}}
@@ -303,16 +306,23 @@ rlow low lowin 1k
 
 * CORE, BUFFER AND ITS LOAD
 xcore vdd 0 out fg vrep nbias pbias up up_b down down_b coarse coarse_b reset reset_b umatrim_core
-rdc fg out 1e15
 xbuffer vdd 0 out vout vout nbias pbias ncas buffer
 cload vout 0 5p
 cwout out 0 5f
 cwvout vout 0 10f
-vtarget target 0 dc 1.05 ac 1
+vtarget target 0 dc {NOISE_LEVEL:g} ac 1
 rtarget target vtarget 10k
 xcomparator vdd 0 vout vtarget comp nbias pbias ncas vdd comparator
 
+* DC SERVO ON FG
+vheld held 0 {NOISE_LEVEL:g}
+eservo fgset held out held 1e3
+lservo fgset fg 1e15
+
 .control
+op
+let noise_out_v = v(out)
+echo "noise_out_v = $&noise_out_v"
 noise v(vout) vtarget dec 20 {low:g} {high:g} 1
 setplot noise1
 set wr_singlescale

@@ -13,7 +13,6 @@ TARGETS = np.linspace(0.70, 1.40, 64)
 NOISE_SEED = 1
 DRIFT_STARTS = (0.70, 1.05, 1.40)
 DRIFT_TIMES = (10e-3, 1.0)
-NOISE_BAND = (10.0, 1e5)
 
 
 def collect(folder):
@@ -84,20 +83,17 @@ def text(command, models, drift_runs, errors, records):
               "taken in the model bench,", "integrated from 10 Hz to 1 GHz and divided by its "
               "DC gain, an estimate from .noise.", "",
               "| Corner | Trip noise sigma (uV) | Least (mV) | Mean (mV) | Largest (mV) | "
-              "Output noise 10 Hz to 100 kHz (uV) | Supply tracking, hold cell (dB) |",
-              "|---|---|---|---|---|---|---|"]
+              "Supply tracking, hold cell (dB) |",
+              "|---|---|---|---|---|---|"]
     for corner in CORNERS:
         sigma, values = errors[corner]
         model = models[corner]
         hold = model["hold"]
-        density = model["output_noise"]
-        noise = equations.noise_rms(density["frequency_hz"], density["density_v_per_rthz"],
-                                    *NOISE_BAND)
         tracking = equations.tracking(hold["gm_s"], hold["gds_load_s"], hold["gds_input_s"],
                                       hold["ci_f"], hold["c_total_f"], hold["c_ground_f"])
         lines.append(f"| {corner} | {sigma * 1e6:.1f} | {values.min() * 1e3:+.3f} | "
                      f"{values.mean() * 1e3:+.3f} | {values.max() * 1e3:+.3f} | "
-                     f"{noise * 1e6:.2f} | {equations.tracking_db(tracking):.1f} |")
+                     f"{equations.tracking_db(tracking):.1f} |")
 
     lines += ["", "Drift in hold at 70 C from fg leakage on the drawn core, "
               "dV/dt = Ileak(V)/Ci, without refresh (mV). Leakage was measured",
