@@ -482,6 +482,12 @@ Found on the way
      - The coarse-down source carries about half the coarse-up current (L = 10 um), so the
        step back lands nearer, and STEP_BACK's timeout is 16 cycles.
      - ``write_time`` at every corner.
+   * - W4
+     - ``noise`` bench at tt: the 1e15 ohm path could not carry fg's leakage, so out sat
+       at VDD and .noise read 5.30 uV.
+     - medium
+     - fg is set by a DC-only servo through 1e15 H.
+     - ``noise_hold_level`` at tt.
 
 Review of the finished design
 -----------------------------

@@ -41,9 +41,11 @@ lines sit at VDD in hold, so they are driven with VDD. This is the hold cell's o
 bench bias, and leaves out the bias cell's supply dependence.
 
 Output noise is the .noise density of the held core and buffer at vout, integrated from 10 Hz
-to 100 kHz. The comparator's noise at the trip is its .noise output at the servoed trip point,
-integrated from 10 Hz to 1 GHz and divided by its DC gain. Both are estimates from .noise,
-because ngspice has no periodic noise analysis.
+to 100 kHz. A DC servo through a 1e15 H inductor sets fg so that out sits at the held level of
+1.05 V, and the model bench fails when out lies more than 5 mV from it. The comparator's noise
+at the trip is its .noise output at the servoed trip point, integrated from 10 Hz to 1 GHz and
+divided by its DC gain. Both are estimates from .noise, because ngspice has no periodic noise
+analysis.
 
 ## Benches
 
