@@ -1,8 +1,9 @@
 Umatrim output noise of the hold cell and buffer, an estimate from .noise
 * ngspice has no periodic noise analysis, so the hold state is taken as a DC point.
-* fg's junctions and gate leak more than any resistor across Ci could carry, so a servo sets
-* that point instead: it drives fg from out minus the held level through an inductor, which is
-* a short at DC and open at every analysis frequency (1e15 H is 6e16 ohm at 10 Hz).
+* fg's junctions and gate leak more than a 1e15 ohm path across Ci carries near the held level,
+* and a smaller resistor adds its own noise, so a servo sets that point instead: it drives fg
+* from out minus the held level through an inductor, which is a short at DC and open at every
+* analysis frequency (1e15 H is 6e16 ohm at 10 Hz).
 
 * SUPPLY
 Vsupply vdd 0 {vdd}
@@ -21,7 +22,7 @@ Vtarget vtarget 0 dc 1.05 ac 1
 Vheld held 0 1.05
 * fgset = held + 1e3 (out - held) puts out within (V(fg) - 1.05 V)/1e3 of the held level, and
 * the servo's current into fg stays under 0.02% of Ci's at 10 Hz. A gain of 1e4 does not
-* converge to an operating point.
+* converge to an operating point at tt.
 Eservo fgset held out held 1e3
 Lservo fgset fg 1e15
 

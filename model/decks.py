@@ -291,9 +291,11 @@ def output_noise(env, low=10.0, high=1e5):
     """Output noise density of the hold cell and buffer in hold, from .noise."""
     return _top("Umatrim output noise density in hold, from .noise", env) + f"""
 * ngspice has no periodic noise analysis, so the hold state is taken as a DC point. fg's
-* junctions and gate leak more than any resistor across Ci could carry, so a servo sets that
-* point: fg follows held + 1e3 (out - held) through an inductor, a short at DC and open at every
-* analysis frequency (1e15 H is 6e16 ohm at {low:g} Hz). A gain of 1e4 does not converge.
+* junctions and gate leak more than a 1e15 ohm path across Ci carries near the held level, and a
+* smaller resistor adds its own noise, so a servo sets that point: fg follows
+* held + 1e3 (out - held) through an inductor, a short at DC and open at every analysis
+* frequency (1e15 H is 6e16 ohm at {low:g} Hz). In the noise bench a gain of 1e4 did not
+* converge to an operating point at tt.
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {{vdd}}
