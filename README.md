@@ -46,16 +46,16 @@ Every row of the specification, the project's own rows and the source and run of
 are in the datasheet, `doc/datasheet.md`, with the supply current split by block, the write
 error split into its terms per corner, the model's histograms and drift records, and the area.
 
-The last CI run, `.ci/run` on a fresh clone of commit 412bc13 with every block drawn, was
+The last CI run, `.ci/run` on a fresh clone of commit ca9e5c7 with every block drawn, was
 green. The spec check of `signoff/umatrim.toml` (every block extracted) ended in SIGNOFF OPEN:
-24 of 25 items passed, and the refresh excursion (2.75 mV at ff against 2 mV) stands in
+25 of 26 items passed, and the refresh excursion (2.75 mV at ff against 2 mV) stands in
 `signoff/pending` with five recorded attempts. Its four planted faults failed their targets.
 The configurations of the drawn core, comparator, buffer and bias, each with its rows on the
 block alone and a planted layout fault, ended in SIGNOFF PASS.
 
 ![Write pattern at tt](doc/write_tt.png)
 
-The plot is drawn by `doc/plot_write.py` from the tt record of that CI run, and the layout
+The plot is drawn by `doc/plot_write.py` from the tt record of the CI run of commit 412bc13, and the layout
 pictures by `make layout-png` (`layout/plot_layout.py`) from the GDS.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in
@@ -110,6 +110,10 @@ the flow, and runs
 | `doc/` | design review, design notes and the design-review results |
 
 ## CI time
+
+`.ci/run` on a fresh clone of commit ca9e5c7 took 3018 s (50 minutes) on 8 cores, of which
+`make test` took 2839 s: 2187 s in the spec check of `signoff/umatrim.toml` and 536 s in its
+four planted faults.
 
 `.ci/run` on a fresh clone of commit 412bc13 took 3995 s (67 minutes) on 8 cores, of which
 `make test` took 3789 s. The spec check of `signoff/umatrim.toml` took 2831 s, its four planted

@@ -184,7 +184,7 @@ where the drawing moved it.
 | Buffer phase margin into 5 pF | at least 55 deg | 60.7 deg (61.8 with the core alone drawn) | ff | `buffer` | extracted blocks, CI |
 | Hold-cell loop phase margin | at least 45 deg | 78.6 deg | fs | `hold` | extracted blocks, CI |
 | Bias settling after the supply ramp | at most 10 us | 1.24 us | ss, 1 us ramp | `startup` | extracted blocks, CI |
-| Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 101.9 uV rms, an estimate from .noise: not met | tt | `noise` | extracted blocks, `signoff sim signoff/umatrim.toml noise --corner tt` on commit 9b26838 |
+| Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 101.9 uV rms, an estimate from .noise: not met | tt | `noise` | extracted blocks, CI run of commit ca9e5c7 |
 | Model against transistors on write error | at most 1 mV | 0.146 mV | ss | `model` | model against writes on the extracted blocks, CI |
 | Droop over 1 ms at 70 C (stretch) | at most 5 mV | 0.683 mV | ff | `drift` | model, leakage from the extracted core, CI |
 | Sequencer testbench failures | 0 | 0 of 1606 checks | | `logic` | RTL, CI |
@@ -200,16 +200,19 @@ where the drawing moved it.
 | Move of the held vout during target steps (own row) | at most 0.2 mV | 0.089 mV (0.026 with the core alone drawn) | ff | `target_kick` | extracted blocks, CI |
 | Excursion of vout during a refresh from the held value (own row) | at most 2 mV | 2.75 mV, not met (2.89 with the core alone drawn) | ff | `refresh` | extracted blocks, CI |
 | Buffer phase margin at sf, 1.98 V, 70 C (own row) | at least 55 deg | 65.5 deg (66.5 with the core alone drawn) | sf | `buffer` | extracted blocks, CI |
-| Hold amplifier's output from the held level at the noise bench's operating point (own row) | at most 5 mV | 0.249 mV (out at 1.0497 V for 1.05 V) | tt | `noise` | extracted blocks, the output-noise row's run |
+| Hold amplifier's output from the held level at the noise bench's operating point (own row) | at most 5 mV | 0.249 mV (out at 1.0497 V for 1.05 V) | tt | `noise` | extracted blocks, CI run of commit ca9e5c7 |
 | Held value's temperature coefficient (own stretch row) | at most 0.2 mV/K | 2.05 mV/K, not met | sf | `held_tc` | extracted blocks, CI |
 
 The output noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 The `noise` bench holds the core with every switch off, the comparator on and every block
-extracted, and sets fg by a DC-only servo so that out sits at the held level of 1.05 V. At tt it reads 101.9 uV rms from 10 Hz
-to 100 kHz, above the stretch row's 100 uV, so that row is not met. The model's output-noise
-deck of the same commit, run once on the bench's tt netlists outside the model bench, gives
-102.0 uV with 6.55 uV/rtHz at 10 Hz, 0.86 at 1 kHz and 0.21 at 100 kHz. Its top decade
-carries 75 uV of that, and each lower decade 33 to 47 uV.
+extracted, and sets fg by a DC-only servo so that out sits at the held level of 1.05 V. In the
+CI run of commit ca9e5c7 it read 101.9 uV rms from 10 Hz to 100 kHz at tt, above the stretch
+row's 100 uV, so that row is not met. The model bench's output-noise deck, the same circuit
+with 15 fF of wire load and a 10 kohm target source of its own, read 99.7 to 102.0 uV over the
+five corners in that run, with out within 0.5 mV of 1.05 V. Run once at tt on the bench's
+netlists outside the model bench, that deck gave 6.55 uV/rtHz at 10 Hz, 0.86 at 1 kHz and 0.21
+at 100 kHz; the decade from 10 to 100 kHz carries 75 uV of its 102.0 uV, and each lower decade
+33 to 47 uV.
 
 The buffer's margin in the IP's `buffer` bench, the bias cell feeding it, was 65.0, 69.6,
 60.7, 66.3 and 63.6 degrees at tt, ss, ff, sf and fs and 65.5 at the crossing. The write-error
