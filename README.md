@@ -55,8 +55,8 @@ block alone and a planted layout fault, ended in SIGNOFF PASS.
 
 ![Write pattern at tt](doc/write_tt.png)
 
-The plot is drawn by `doc/plot_write.py` from the tt record of the CI run of commit 412bc13, and the layout
-pictures by `make layout-png` (`layout/plot_layout.py`) from the GDS.
+The plot is drawn by `doc/plot_write.py` from the tt record of the CI run of commit 412bc13,
+and the layout pictures by `make layout-png` (`layout/plot_layout.py`) from the GDS.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
