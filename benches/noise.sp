@@ -15,11 +15,12 @@ Xcore vdd 0 out fg vrep nbias pbias up up_b down down_b coarse coarse_b reset re
 Xbuffer vdd 0 out vout vout nbias pbias ncas buffer
 Xcomparator vdd 0 vout vtarget comp nbias pbias ncas vdd comparator
 Cload vout 0 5p
-Vtarget vtarget 0 dc 1.05 ac 1
+* The held level that the estimate is meant for, which the target names too
+.param held_level=1.05
+Vtarget vtarget 0 dc {held_level} ac 1
 
 * DC SERVO ON FG
-* The held level that the estimate is meant for
-Vheld held 0 1.05
+Vheld held 0 {held_level}
 * fgset = held + 1e3 (out - held) puts out within (V(fg) - 1.05 V)/1e3 of the held level, and
 * the servo's current into fg stays under 0.02% of Ci's at 10 Hz. A gain of 1e4 does not
 * converge to an operating point at tt.
