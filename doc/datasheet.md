@@ -208,11 +208,11 @@ The `noise` bench holds the core with every switch off, the comparator on and ev
 extracted, and sets fg by a DC-only servo so that out sits at the held level of 1.05 V. In the
 CI run of commit ca9e5c7 it read 101.9 uV rms from 10 Hz to 100 kHz at tt, above the stretch
 row's 100 uV, so that row is not met. The model bench's output-noise deck, the same circuit
-with 15 fF of wire load and a 10 kohm target source of its own, read 99.7 to 102.0 uV over the
-five corners in that run, with out within 0.5 mV of 1.05 V. Run once at tt on the bench's
-netlists outside the model bench, that deck gave 6.55 uV/rtHz at 10 Hz, 0.86 at 1 kHz and 0.21
-at 100 kHz; the decade from 10 to 100 kHz carries 75 uV of its 102.0 uV, and each lower decade
-33 to 47 uV.
+with 15 fF of wire load and a 10 kohm target source of its own, on the same extracted blocks,
+read 99.7 to 102.0 uV over the five corners in that run, with out within 0.5 mV of 1.05 V. Run
+once at tt outside the model bench, on the extracted netlists of the noise bench's tt run at
+commit 9b26838, that deck gave 6.55 uV/rtHz at 10 Hz, 0.86 at 1 kHz and 0.21 at 100 kHz; the
+decade from 10 to 100 kHz carries 75 uV of its 102.0 uV, and each lower decade 33 to 47 uV.
 
 The buffer's margin in the IP's `buffer` bench, the bias cell feeding it, was 65.0, 69.6,
 60.7, 66.3 and 63.6 degrees at tt, ss, ff, sf and fs and 65.5 at the crossing. The write-error
